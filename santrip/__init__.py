@@ -1,0 +1,1 @@
+"""Santrip measurement and stimulus code."""
