@@ -1,0 +1,85 @@
+# Santrip
+
+Santrip is a 16-word by 16-bit SRAM macro on IHP SG13G2 (sg13_lv devices, one supply of 1.0 to 1.32 V, -40 to 125 C) for a low-power 2.4 GHz radio. Each column reads its 8T bit cells through a single-ended, non-strobed regenerative sense amplifier with input auto-zeroing, after the NSR-SA of Verma's thesis (Ultra-Low-Power SRAM Design in High Variability Advanced CMOS, section 4.3.1). The MODE pin moves the amplifier's trip point further below the precharge level, so robust mode rejects bitline disturbance from the transmitter at a small cost in access time.
+
+```
+ CLK RST_N EN WE MODE ADDR[3:0] DIN[15:0]
+   |
+ +-v--------------------+  addr_q, rwl_en, wwl_en   +----------------+
+ | santrip_sequencer    |-------------------------->| santrip_rowdec  |--RWL[15:0], WWL[15:0]--+
+ | (SystemVerilog)      |  clk_c sa_en mode_q       | decode replica, |                        |
+ |                      |--+ wdrv_en din_q          | read window     |                        |
+ +----------------------+  |  +--------------+      +-------+--------+                        |
+                           +->| santrip_ctrl |<--rd_win-----+                                 |
+                              +------+-------+    +-------------------------------------------v--+
+                                     +----------->| santrip_column x16: 16 bit cells, precharge,  |--> DOUT[15:0]
+                                                  | phase order, NSR-SA with trip select, latch   |
+                                                  +------------------------^----------------------+
+                                                        santrip_write x16 (WBL, WBLB)
+```
+
+## Results
+
+Every figure below comes from the schematic (transistor-level SPICE with estimated wire loads), with the `signoff sim` run named beside it. No layout has been drawn yet, and the model is not built, so no figure is extracted or from the model.
+
+| Row | Limit | Result | Run |
+|---|---|---|---|
+| function_fast, function_robust | 0 errors | see below | `signoff run`, whole macro, tt |
+| access_fast | 6 ns at 1.0 V | 2.25 to 2.39 ns (tt, fs) | `signoff sim ... access` at tt and fs, 1.0 V, -40 and 125 C |
+| access_robust (stretch) | 9 ns at 1.0 V | 2.31 to 2.52 ns (tt, fs) | same runs |
+| disturb_robust | 0 flips | 0 flips, step 271 to 274 mV on RBL | `signoff sim ... disturb` at tt and fs |
+| trip_sigma_fast | 12 mV | 1.15 mV (tt), 2.97 mV (ss) | `signoff sim ... trip`, 30 fixed-seed samples, 1.0 V, -40 C |
+| trip_sigma_robust | 12 mV | 1.37 mV (tt), 4.84 mV (ss) | same runs |
+| read_energy | 4 pJ | 5.69 pJ, unmet (sequencer 0.39, sense amplifiers 4.27, rest 1.02) | `signoff sim ... energy` at tt |
+| standby_current | 50 uA | 10.8 uA | `signoff sim ... standby` at ff |
+| autozero_startup | 5 ns | 4.85 ns (tt), 4.05 ns (sf), unmet at ff (5.88 ns), fs (8.86 ns) and ss (no operating point) | `signoff sim ... startup` at each corner |
+| autozero_phase_margin | 45 deg | not measured, no bench yet | |
+| model rows, sequencer rows | | not built yet | |
+
+The trip point without mismatch, from `make trip-corners` (schematic), lies inside the windows of the plan at 1.0 V at every corner:
+
+| Corner | Fast at 1.0 V | Robust at 1.0 V | Fast at 1.32 V | Robust at 1.32 V |
+|---|---|---|---|---|
+| tt, 27 C | 136 mV | 215 mV | 149 mV | 253 mV |
+| ss, -40 C | 162 mV | 247 mV | 143 mV | 247 mV |
+| ff, 125 C | 149 mV | 228 mV | 167 mV | 273 mV |
+| sf, -40 C | 131 mV | 210 mV | 141 mV | 246 mV |
+| fs, 125 C | 150 mV | 229 mV | 162 mV | 266 mV |
+
+Every row that is not met, and every part not built yet, is listed in signoff/pending, which CI prints.
+
+## Pins and timing
+
+| Pin | Direction | Sampled | Function |
+|---|---|---|---|
+| CLK | input | | Low phase precharges and auto-zeroes, high phase reads or writes. 50 MHz nominal, or any lower rate. |
+| RST_N | input | asynchronous | Active low, clears every sequencer register, which means standby. |
+| EN | input | falling edge | 1 prepares the sense amplifiers in the low phase and enables the access in the following high phase. |
+| MODE | input | falling edge | 0 fast, 1 robust, for the access in the following high phase. |
+| WE | input | rising edge | 1 writes DIN, 0 reads. |
+| ADDR[3:0] | input | rising edge | Word address. |
+| DIN[15:0] | input | rising edge | Write data. |
+| DOUT[15:0] | output | | Read data, valid from the access time until the next read. |
+| VDD, VSS | supply | | 1.0 to 1.32 V. |
+
+Wake-up from standby takes one low phase. A read is valid at DOUT from the access time after the rising edge, and is held by the output latch once the self-timed read window closes.
+
+## Use
+
+The main job runs the whole-macro function bench at the typical corner (sequencer in d_cosim, checkerboard written, read in a march that writes the inverse, then the inverse read):
+
+    make function
+
+The tests and the whole sign-off:
+
+    make test
+
+`make test` runs pytest, then `signoff run signoff/santrip.toml`. The `signoff` command is a tool that the project needs and does not ship; it must be on the PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+Other targets: `make all` builds the sequencer simulation, its gate-level netlist and the bench stimuli; `make trip-corners` runs the trip bench without mismatch at every corner at 1.0 and 1.32 V.
+
+Tools used: ngspice 45 with the kit's OSDI models, Icarus Verilog (d_cosim through ivlng), Yosys with read_slang, Python 3 with numpy and pytest, and signoff. `.ci/run` installs what is missing.
+
+## Simulation time
+
+A 4-cycle whole-macro transient at ss, 1.0 V, -40 C took 123 s of CPU on one thread. PSP model evaluation of about 4,500 devices takes 95% of it. The function pattern has 70 cycles, so each whole-macro function run takes about 35 to 45 CPU minutes, and the two function benches at five corners dominate the sign-off.
