@@ -3,6 +3,10 @@
 PYTHON ?= python3
 CONFIG := signoff/santrip.toml
 
+# The ten whole-macro function runs take most of the sign-off, so they start
+# together even on fewer cores, rather than leaving two for a second round
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 10 ] && echo $$n || echo 10)
+
 .PHONY: all function test signoff clean trip-corners hold-high
 
 all: rtl netlist stimuli
@@ -36,10 +40,10 @@ function: all
 # Unit tests, then the whole sign-off
 test: all
 	$(PYTHON) -m pytest -q
-	signoff run $(CONFIG)
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 
 signoff: all
-	signoff run $(CONFIG)
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 
 # Trip point at every corner and both supplies, without mismatch
 trip-corners: all
