@@ -31,4 +31,10 @@ $(RTL_BUILD)/santrip_sequencer.v $(RTL_BUILD)/santrip_sequencer.json &: $(SEQUEN
 $(RTL_BUILD)/santrip_sequencer.spice: $(RTL_BUILD)/santrip_sequencer.json rtl/netlist_spice.py
 	$(PYTHON) rtl/netlist_spice.py $< $(SG13_CELL_SPICE) $@
 
+# Run the sequencer bench, reset test and flow
+.PHONY: sequencer-bench sequencer-reset sequencer-flow
+
+sequencer-bench sequencer-reset sequencer-flow:
+	$(PYTHON) -m santrip.sequencer_checks $(patsubst sequencer-%,%,$@)
+
 .DEFAULT_GOAL := $(rtl_saved_goal)

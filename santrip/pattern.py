@@ -76,10 +76,10 @@ def operations(mode=0, variant="plain"):
         steps += [("read", address % 2, CHECKERBOARD[address % 2], 1, False, "energy") for address in range(4)]
         return [Operation(cycle, *step[:2], step[2], mode, *step[3:]) for cycle, step in enumerate(steps)]
 
-    # Disturb runs read a word of ones three times in robust mode
+    # Disturb runs read a word of ones four times in robust mode
     if variant == "disturb":
         steps += [("write", address, (0x0000, MASK)[address], 1, False, "disturb") for address in (0, 1)]
-        steps += [("read", 1, MASK, 1, False, "disturb")] * 3
+        steps += [("read", 1, MASK, 1, False, "disturb")] * 4
         return [Operation(cycle, *step[:2], step[2], 1, *step[3:]) for cycle, step in enumerate(steps)]
 
     # Access runs alternate the data, so that every read moves DOUT

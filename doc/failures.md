@@ -17,3 +17,14 @@ The measurement now starts 2 ns after the rising edge, once the step has driven 
 ## Whole-macro simulation time
 A 4-cycle whole-macro transient at ss, 1.0 V, -40 C took 123 s of CPU, and the 102-cycle function pattern about 45 to 50 minutes at each corner. PSP model evaluation of about 4,500 devices takes 95% of it, and neither a larger TMAX nor looser tolerances cut it by more than 20%.
 Not fixed yet. The function benches carry a 60-minute limit, and the plan's 240 CPU-minute budget for the whole sign-off is exceeded (see the README).
+
+## Auto-zero start-up misses 5 ns away from tt
+The startup bench settles node a to 2 mV in 4.85 ns at tt and 4.05 ns at sf, but takes 5.88 ns at ff and 8.86 ns at fs, and at ss the transient finds no operating point. In fine settling the limiters degenerate the inverters, so the loop's transconductance falls to about the limiter conductance and its time constant grows to about 4 ns. The first stage's trip also moves by 10 to 70 mV when the coarse reset hands over to the limiters, and that step has to settle at the slow rate.
+Three changes were tried outside the sign-off, each run at all five corners with the startup deck:
+1. Switches twice as wide: 5.2 ns tt, 22.3 ns ss, 6.3 ns ff, 5.7 ns sf, 9.4 ns fs. The extra capacitance on a and b outweighs the lower switch resistance.
+2. Limiters of 0.8 um and 2.6 um, which keep the limited trip within 12 mV of the full-strength one, and a smaller coarse bypass: 3.3 ns tt, 18.2 ns ss, 8.7 ns ff, 9.2 ns sf, 6.1 ns fs. It also cut the sense-amplifier charge per column by 17%.
+3. Change 2 with 10 fF MIM decoupling on each limiter node: 4.5 ns tt, 13.8 ns ss, 11.1 ns ff, 3.6 ns sf, 3.6 ns fs. The decoupling restores the fast loop, but the limited trip still drifts on a slow tail at ff.
+None of them meets 5 ns at every corner, so the first cut stays and the row stays in signoff/pending with its best figure. A bias that keeps the limited and full-strength trips equal by construction, such as a replica-biased tail, is the next step.
+
+## Read energy over the limit
+The energy bench at tt gives 5.69 pJ per checkerboard read against 4 pJ. The sense amplifiers take 4.27 pJ of it. A column-level run at tt puts about a third of each amplifier's charge per cycle into the first 1.5 ns of the low phase (coarse reset at full strength and the falling-edge switching), a fifth into fine settling and two fifths into the high phase. Change 2 above cut the total by 17% but broke start-up at ff, sf and ss, so it was not kept. The row stays in signoff/pending.
