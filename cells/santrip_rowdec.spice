@@ -8,31 +8,31 @@ XN y a vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum, drives two or three gate 
 
 * predecoder gate
 .subckt santrip_rowdec_nand2 a b y vdd vss
-XPA y a vdd vdd sg13_lv_pmos w=0.45u l=0.13u $ drives one line-driver input
-XPB y b vdd vdd sg13_lv_pmos w=0.45u l=0.13u $ same as XPA
-XNB y b mid vss sg13_lv_nmos w=0.45u l=0.13u $ stack of two, as strong as XPA
-XNA mid a vss vss sg13_lv_nmos w=0.45u l=0.13u $ same as XNB
+XPA y a vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ drives one line-driver input
+XPB y b vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ same as XPA
+XNB y b mid vss sg13_lv_nmos w=0.3u l=0.13u $ stack of two, as strong as XPA
+XNA mid a vss vss sg13_lv_nmos w=0.3u l=0.13u $ same as XNB
 .ends
 
 * predecode line driver
 .subckt santrip_rowdec_line a y vdd vss
-XP y a vdd vdd sg13_lv_pmos w=1.8u l=0.13u $ eight row-gate inputs and 6 fF of wire in about 130 ps at ss
-XN y a vss vss sg13_lv_nmos w=0.7u l=0.13u $ releases the old row as fast as the new one is selected
+XP y a vdd vdd sg13_lv_pmos w=1.4u l=0.13u $ eight row-gate inputs and 6 fF of wire in about 150 ps at ss
+XN y a vss vss sg13_lv_nmos w=0.55u l=0.13u $ releases the old row as fast as the new one is selected
 .ends
 
 * row gate
 .subckt santrip_rowdec_nand3 a b c y vdd vss
-XPA y a vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ turns the driver off in about a gate delay
-XPB y b vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ same as XPA
-XPC y c vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ same as XPA
-XNC y c mid2 vss sg13_lv_nmos w=0.75u l=0.13u $ stack of three pulls the driver input in about a gate delay
-XNB mid2 b mid1 vss sg13_lv_nmos w=0.75u l=0.13u $ same as XNC
-XNA mid1 a vss vss sg13_lv_nmos w=0.75u l=0.13u $ same as XNC
+XPA y a vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum, the address only changes while the enable is low
+XPB y b vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ same as XPA
+XPC y c vdd vdd sg13_lv_pmos w=0.35u l=0.13u $ the enable turns the driver off in about a gate delay
+XNC y c mid2 vss sg13_lv_nmos w=0.7u l=0.13u $ stack of three pulls the driver input in about a gate delay
+XNB mid2 b mid1 vss sg13_lv_nmos w=0.7u l=0.13u $ same as XNC
+XNA mid1 a vss vss sg13_lv_nmos w=0.7u l=0.13u $ same as XNC
 .ends
 
 * wordline driver
 .subckt santrip_rowdec_driver a y vdd vss
-XP y a vdd vdd sg13_lv_pmos w=2.6u l=0.13u $ about 30 fF of wordline under 200 ps at ss, 1.0 V
+XP y a vdd vdd sg13_lv_pmos w=3u l=0.13u $ about 30 fF of wordline under 200 ps at ss, 1.0 V
 XN y a vss vss sg13_lv_nmos w=1u l=0.13u $ turns the wordline off in about 100 ps
 .ends
 
@@ -56,18 +56,10 @@ XN y a vss vss sg13_lv_nmos w=1.6u l=0.13u $ turns the enable line off in about 
 .subckt santrip_rowdec_filter a b y vdd vss
 XPA y_n a vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ resets at once when the enable falls
 XPB y_n b vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ same as XPA, for the window end
-XNA y_n a mid vss sg13_lv_nmos w=0.15u l=1.5u $ long channel holds over 200 ps and varies less than the gates
+XNA y_n a mid vss sg13_lv_nmos w=0.15u l=1.2u $ long channel holds over 200 ps and varies less than the gates
 XNB mid b vss vss sg13_lv_nmos w=0.3u l=0.13u $ twice minimum, stays out of the delay
-XP y y_n vdd vdd sg13_lv_pmos w=0.9u l=0.13u $ skewed high to switch early on the slow edge
-XN y y_n vss vss sg13_lv_nmos w=0.2u l=0.13u $ weak, the falling edge only follows the window end
-.ends
-
-* small NOR
-.subckt santrip_rowdec_nor2 a b y vdd vss
-XPA mid a vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ stack of two, as strong as the small inverter
-XPB y b mid vdd sg13_lv_pmos w=0.6u l=0.13u $ same as XPA
-XNA y a vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum
-XNB y b vss vss sg13_lv_nmos w=0.15u l=0.13u $ same as XNA
+XP y y_n vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ skewed high to switch early on the slow edge
+XN y y_n vss vss sg13_lv_nmos w=0.15u l=0.13u $ weak, the falling edge only follows the window end
 .ends
 
 * 2-to-4 predecoder
@@ -89,12 +81,14 @@ XCW3 y3 vss cparasitic c=6f
 .ends
 
 * replica of one predecode line
+* The address input inverter is left out to save its delay at ss. The
+* enable gate and line driver that follow the replica cover it with margin.
 .subckt santrip_rowdec_replica a y vdd vss
 Xnand vdd a y_n vdd vss santrip_rowdec_nand2
 Xline y_n y vdd vss santrip_rowdec_line
 XCW y vss cparasitic c=6f
-XMN vss y vss vss sg13_lv_nmos w=4.05u l=0.13u $ eight row-gate NMOS less the enable gate and the timer NAND
-XMP vdd y vdd vdd sg13_lv_pmos w=1.35u l=0.13u $ eight row-gate PMOS less the enable gate and the timer NAND
+XMN vss y vss vss sg13_lv_nmos w=3.8u l=0.13u $ eight row-gate NMOS less the enable gate and the timer NAND
+XMP vdd y vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ eight row-gate PMOS less the enable gate and the timer NAND
 .ends
 
 * one word: read and write wordlines
@@ -106,28 +100,47 @@ Xwwl wwl_n wwl vdd vss santrip_rowdec_driver
 .ends
 
 * window timer stage
+* The switch sits at the top of the stack so that the always-on devices
+* below it discharge every internal node between runs. The delay then does
+* not depend on how long the stage was idle.
 .subckt santrip_rowdec_stage a y vdd vss
 XP1 slow a vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ resets the stage at once when the enable falls
-XN1 slow a s1 vss sg13_lv_nmos w=0.15u l=0.13u $ sixteen minimum devices in series pass about 1 uA and keep short-channel speed tracking
-XN2 s1 a s2 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN1
-XN3 s2 a s3 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN1
-XN4 s3 a s4 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN1
-XN5 s4 a s5 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN1
-XN6 s5 a s6 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN1
-XN7 s6 a s7 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN1
-XN8 s7 a s8 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN1
-XN9 s8 a s9 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN1
-XN10 s9 a s10 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN1
-XN11 s10 a s11 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN1
-XN12 s11 a s12 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN1
-XN13 s12 a s13 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN1
-XN14 s13 a s14 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN1
-XN15 s14 a s15 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN1
-XN16 s15 a vss vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN1
-XC slow vss cap_cmim w=2.2u l=2.2u $ sets about 3.5 ns per stage at ss, 1.0 V, -40 C
+XN1 slow a s1 vss sg13_lv_nmos w=0.15u l=0.13u $ minimum, in series with the stack
+XN2 s1 vdd s2 vss sg13_lv_nmos w=0.15u l=0.13u $ 31 minimum devices pass under 1 uA and scale with gate speed over the corners
+XN3 s2 vdd s3 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN2
+XN4 s3 vdd s4 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN2
+XN5 s4 vdd s5 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN2
+XN6 s5 vdd s6 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN2
+XN7 s6 vdd s7 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN2
+XN8 s7 vdd s8 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN2
+XN9 s8 vdd s9 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN2
+XN10 s9 vdd s10 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN2
+XN11 s10 vdd s11 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN2
+XN12 s11 vdd s12 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN2
+XN13 s12 vdd s13 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN2
+XN14 s13 vdd s14 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN2
+XN15 s14 vdd s15 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN2
+XN16 s15 vdd s16 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN2
+XN17 s16 vdd s17 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN2
+XN18 s17 vdd s18 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN2
+XN19 s18 vdd s19 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN2
+XN20 s19 vdd s20 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN2
+XN21 s20 vdd s21 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN2
+XN22 s21 vdd s22 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN2
+XN23 s22 vdd s23 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN2
+XN24 s23 vdd s24 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN2
+XN25 s24 vdd s25 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN2
+XN26 s25 vdd s26 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN2
+XN27 s26 vdd s27 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN2
+XN28 s27 vdd s28 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN2
+XN29 s28 vdd s29 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN2
+XN30 s29 vdd s30 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN2
+XN31 s30 vdd s31 vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN2
+XN32 s31 vdd vss vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN2
+XC slow vss cap_cmim w=1.9u l=1.9u $ about 3.5 ns per stage at ss, 1.0 V, -40 C
 XP2 y slow vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum, restores the edge
-XN17 y slow r1 vss sg13_lv_nmos w=0.15u l=0.13u $ stack of two limits crowbar current on the slow input
-XN18 r1 slow vss vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN17
+XR1 y slow r1 vss sg13_lv_nmos w=0.15u l=0.13u $ stack of two limits crowbar current on the slow input
+XR2 r1 slow vss vss sg13_lv_nmos w=0.15u l=0.13u $ same as XR1
 .ends
 
 .subckt santrip_rowdec a0 a1 a2 a3 rwl_en wwl_en rd_win
@@ -135,19 +148,19 @@ XN18 r1 slow vss vss sg13_lv_nmos w=0.15u l=0.13u $ same as XN17
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + vdd vss
 
-* predecoders
+* decode the address
 Xlow a0 a1 low0 low1 low2 low3 vdd vss santrip_rowdec_predecoder
 Xhigh a2 a3 high0 high1 high2 high3 vdd vss santrip_rowdec_predecoder
 
-* decode replicas
+* copy the address path
 Xrrep rwl_en read_replica vdd vss santrip_rowdec_replica
 Xwrep wwl_en write_replica vdd vss santrip_rowdec_replica
 
-* short-pulse filters
+* swallow short enable pulses
 Xrfil rwl_en live read_filter vdd vss santrip_rowdec_filter
 Xwfil wwl_en vdd write_filter vdd vss santrip_rowdec_filter
 
-* enable lines
+* drive the enable lines
 Xrgate rwl_en read_replica read_filter read_go_n vdd vss santrip_rowdec_gate
 Xrgo read_go_n read_go vdd vss santrip_rowdec_go
 XCWRG read_go vss cparasitic c=6f
@@ -155,20 +168,22 @@ Xwgate wwl_en write_replica write_filter write_go_n vdd vss santrip_rowdec_gate
 Xwgo write_go_n write_go vdd vss santrip_rowdec_go
 XCWWG write_go vss cparasitic c=6f
 
-* read window timer
+* time the read window
+* The timer starts from the enable and the replica, never from read_go,
+* because read_go falls when the window ends and would restart it.
 Xarm rwl_en read_replica armed_n vdd vss santrip_rowdec_nand2
 Xarmi armed_n armed vdd vss santrip_rowdec_inv
 Xt1 armed t1 vdd vss santrip_rowdec_stage
 Xt2 t1 expired vdd vss santrip_rowdec_stage
 Xlive expired live vdd vss santrip_rowdec_inv
 
-* read window output
+* open rd_win after the wordline
 Xwd1 read_go window_d1 vdd vss santrip_rowdec_inv
 Xwd2 window_d1 window_d2 vdd vss santrip_rowdec_inv
 Xwn read_go window_d2 rd_win_n vdd vss santrip_rowdec_nand2
 Xwo rd_win_n rd_win vdd vss santrip_rowdec_inv
 
-* rows
+* gate and drive the wordlines
 Xrow0 low0 high0 read_go write_go rwl0 wwl0 vdd vss santrip_rowdec_row
 Xrow1 low1 high0 read_go write_go rwl1 wwl1 vdd vss santrip_rowdec_row
 Xrow2 low2 high0 read_go write_go rwl2 wwl2 vdd vss santrip_rowdec_row
