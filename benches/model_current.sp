@@ -91,14 +91,35 @@ xref15 vss vss vdd vdd rbl_ref vdd vss santrip_bitcell
 xpreref vdd rbl_ref vdd santrip_precharge
 .ic v(xref0.q)={vdd} v(xref0.qb)=0 v(xref0.rmid)={vdd} v(xref1.q)=0 v(xref1.qb)={vdd} v(xref2.q)=0 v(xref2.qb)={vdd} v(xref3.q)=0 v(xref3.qb)={vdd} v(xref4.q)=0 v(xref4.qb)={vdd} v(xref5.q)=0 v(xref5.qb)={vdd} v(xref6.q)=0 v(xref6.qb)={vdd} v(xref7.q)=0 v(xref7.qb)={vdd} v(xref8.q)=0 v(xref8.qb)={vdd} v(xref9.q)=0 v(xref9.qb)={vdd} v(xref10.q)=0 v(xref10.qb)={vdd} v(xref11.q)=0 v(xref11.qb)={vdd} v(xref12.q)=0 v(xref12.qb)={vdd} v(xref13.q)=0 v(xref13.qb)={vdd} v(xref14.q)=0 v(xref14.qb)={vdd} v(xref15.q)=0 v(xref15.qb)={vdd}
 
+* the trip run's column, 16 cells holding 0 and no wordline, bitline amid each slope window
+vtrip rbl_trip 0 pwl(0 {vdd} 1n {vdd} 1.1n {slope_fast} 2n {slope_fast} 2.1n {slope_robust})
+xtrip0 vss vss vdd vdd rbl_trip vdd vss santrip_bitcell
+xtrip1 vss vss vdd vdd rbl_trip vdd vss santrip_bitcell
+xtrip2 vss vss vdd vdd rbl_trip vdd vss santrip_bitcell
+xtrip3 vss vss vdd vdd rbl_trip vdd vss santrip_bitcell
+xtrip4 vss vss vdd vdd rbl_trip vdd vss santrip_bitcell
+xtrip5 vss vss vdd vdd rbl_trip vdd vss santrip_bitcell
+xtrip6 vss vss vdd vdd rbl_trip vdd vss santrip_bitcell
+xtrip7 vss vss vdd vdd rbl_trip vdd vss santrip_bitcell
+xtrip8 vss vss vdd vdd rbl_trip vdd vss santrip_bitcell
+xtrip9 vss vss vdd vdd rbl_trip vdd vss santrip_bitcell
+xtrip10 vss vss vdd vdd rbl_trip vdd vss santrip_bitcell
+xtrip11 vss vss vdd vdd rbl_trip vdd vss santrip_bitcell
+xtrip12 vss vss vdd vdd rbl_trip vdd vss santrip_bitcell
+xtrip13 vss vss vdd vdd rbl_trip vdd vss santrip_bitcell
+xtrip14 vss vss vdd vdd rbl_trip vdd vss santrip_bitcell
+xtrip15 vss vss vdd vdd rbl_trip vdd vss santrip_bitcell
+xpretrip vdd rbl_trip vdd santrip_precharge
+.ic v(xtrip0.q)=0 v(xtrip0.qb)={vdd} v(xtrip1.q)=0 v(xtrip1.qb)={vdd} v(xtrip2.q)=0 v(xtrip2.qb)={vdd} v(xtrip3.q)=0 v(xtrip3.qb)={vdd} v(xtrip4.q)=0 v(xtrip4.qb)={vdd} v(xtrip5.q)=0 v(xtrip5.qb)={vdd} v(xtrip6.q)=0 v(xtrip6.qb)={vdd} v(xtrip7.q)=0 v(xtrip7.qb)={vdd} v(xtrip8.q)=0 v(xtrip8.qb)={vdd} v(xtrip9.q)=0 v(xtrip9.qb)={vdd} v(xtrip10.q)=0 v(xtrip10.qb)={vdd} v(xtrip11.q)=0 v(xtrip11.qb)={vdd} v(xtrip12.q)=0 v(xtrip12.qb)={vdd} v(xtrip13.q)=0 v(xtrip13.qb)={vdd} v(xtrip14.q)=0 v(xtrip14.qb)={vdd} v(xtrip15.q)=0 v(xtrip15.qb)={vdd}
+
 .option method=gear reltol=1e-4
 .tran 10p {t_end}
-.save i(vread) i(vleak) i(vshare) i(vref)
+.save i(vread) i(vleak) i(vshare) i(vref) i(vtrip)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {{output}} i(vread) i(vleak) i(vshare) i(vref)
+wrdata {{output}} i(vread) i(vleak) i(vshare) i(vref) i(vtrip)
 .endc
 .end

@@ -4,23 +4,26 @@ Santrip model block run, sense amplifier on a bitline ramped at the cell rate
 .include {{stdcells}}
 {{params}}
 
-* supplies and pins, a fast read at tr1 and a robust read at tr2
+* supplies and pins, reads of 1 at tr1 and tr3 set DOUT high before
+* reads of 0 at tr2 (fast) and tr4 (robust)
 vdd vdd 0 {vdd}
 vsa vddsa 0 {vdd}
 vss vss 0 0
-.param tr2={tr1+30n} high=10n
-vclk clk_s 0 pwl(0 0 {tr1} 0 {tr1+0.1n} {vdd} {tr1+high} {vdd} {tr1+high+0.1n} 0 {tr2} 0 {tr2+0.1n} {vdd} {tr2+high} {vdd} {tr2+high+0.1n} 0)
+.param tr2={tr1+20n} tr3={tr1+40n} tr4={tr1+60n} high=10n
+vclk clk_s 0 pwl(0 0 {tr1} 0 {tr1+0.1n} {vdd} {tr1+high} {vdd} {tr1+high+0.1n} 0 {tr2} 0 {tr2+0.1n} {vdd} {tr2+high} {vdd} {tr2+high+0.1n} 0
++ {tr3} 0 {tr3+0.1n} {vdd} {tr3+high} {vdd} {tr3+high+0.1n} 0 {tr4} 0 {tr4+0.1n} {vdd})
 vsae sa_en_s 0 pwl(0 0 2n 0 2.1n {vdd})
-vmode mode_s 0 pwl(0 0 {tr1+15n} 0 {tr1+15.1n} {vdd})
-vwin win_s 0 pwl(0 0 {tr1+0.5n} 0 {tr1+0.6n} {vdd} {tr1+high} {vdd} {tr1+high+0.1n} 0 {tr2+0.5n} 0 {tr2+0.6n} {vdd} {tr2+high} {vdd} {tr2+high+0.1n} 0)
+vmode mode_s 0 pwl(0 0 {tr3+high+2n} 0 {tr3+high+2.1n} {vdd})
+vwin win_s 0 pwl(0 0 {tr1+0.5n} 0 {tr1+0.6n} {vdd} {tr1+high} {vdd} {tr1+high+0.1n} 0 {tr2+0.5n} 0 {tr2+0.6n} {vdd} {tr2+high} {vdd} {tr2+high+0.1n} 0
++ {tr3+0.5n} 0 {tr3+0.6n} {vdd} {tr3+high} {vdd} {tr3+high+0.1n} 0 {tr4+0.5n} 0 {tr4+0.6n} {vdd})
 xbclk clk clk_s vdd vss sg13g2_buf_4
 xbsae sa_en sa_en_s vdd vss sg13g2_buf_4
 xbmode mode mode_s vdd vss sg13g2_buf_4
 xbwin win win_s vdd vss sg13g2_buf_4
 
-* cell current less leakage from one wordline delay after each rising edge,
+* cell current less leakage from one wordline delay after the read-0 edges,
 * fading out below 0.1 V as the read stack leaves saturation
-vrmp ramp 0 pwl(0 0 {tr1+t_start} 0 {tr1+t_start+50p} {i_fast} {tr1+high} {i_fast} {tr1+high+50p} 0 {tr2+t_start} 0 {tr2+t_start+50p} {i_robust} {tr2+high} {i_robust} {tr2+high+50p} 0)
+vrmp ramp 0 pwl(0 0 {tr2+t_start} 0 {tr2+t_start+50p} {i_fast} {tr2+high} {i_fast} {tr2+high+50p} 0 {tr4+t_start} 0 {tr4+t_start+50p} {i_robust})
 brmp xcol.rbl vss i=v(ramp)*(1-exp(-max(v(xcol.rbl),0)/0.1))
 
 * column with every read wordline low, every cell holding 1
@@ -30,14 +33,16 @@ xload dout_l dout vdd vss sg13g2_buf_1
 xcwd dout vss cparasitic c=5f
 .ic v(xcol.xb0.q)={vdd} v(xcol.xb0.qb)=0 v(xcol.xb1.q)={vdd} v(xcol.xb1.qb)=0 v(xcol.xb2.q)={vdd} v(xcol.xb2.qb)=0 v(xcol.xb3.q)={vdd} v(xcol.xb3.qb)=0 v(xcol.xb4.q)={vdd} v(xcol.xb4.qb)=0 v(xcol.xb5.q)={vdd} v(xcol.xb5.qb)=0 v(xcol.xb6.q)={vdd} v(xcol.xb6.qb)=0 v(xcol.xb7.q)={vdd} v(xcol.xb7.qb)=0 v(xcol.xb8.q)={vdd} v(xcol.xb8.qb)=0 v(xcol.xb9.q)={vdd} v(xcol.xb9.qb)=0 v(xcol.xb10.q)={vdd} v(xcol.xb10.qb)=0 v(xcol.xb11.q)={vdd} v(xcol.xb11.qb)=0 v(xcol.xb12.q)={vdd} v(xcol.xb12.qb)=0 v(xcol.xb13.q)={vdd} v(xcol.xb13.qb)=0 v(xcol.xb14.q)={vdd} v(xcol.xb14.qb)=0 v(xcol.xb15.q)={vdd} v(xcol.xb15.qb)=0
 
+* start from the initial conditions, because the operating point of this deck
+* fails at ss, -40 C. sa_en keeps the sense amplifier parked for the first 2 ns.
 .option method=gear reltol=1e-4
-.tran 10p {tr2+high}
-.save v(clk) v(xcol.rbl) v(xcol.xsa.a) v(xcol.xsa.o) v(dout)
+.tran 10p {tr4+5n} uic
+.save v(clk) v(xcol.rbl) v(xcol.xsa.o) v(dout)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {{output}} v(clk) v(xcol.rbl) v(xcol.xsa.a) v(xcol.xsa.o) v(dout)
+wrdata {{output}} v(clk) v(xcol.rbl) v(xcol.xsa.o) v(dout)
 .endc
 .end

@@ -18,8 +18,8 @@ xbsae sa_en sa_en_s vdd vss sg13g2_buf_4
 xbmode mode mode_s vdd vss sg13g2_buf_4
 xbwin win win_s vdd vss sg13g2_buf_4
 
-* slow bitline ramp, 0.5 uA
-irmp xcol.rbl vss 0.5u
+* slow bitline ramp
+irmp xcol.rbl vss {i_trip}
 
 * column with every read wordline low, every cell holding 0
 xwr vss vss wbl wblb vdd vss santrip_write
@@ -31,12 +31,12 @@ xcwd dout vss cparasitic c=5f
 * the robust cycle is left out of the mismatch samples, which end at t_end
 .option method=gear reltol=1e-4
 .tran 20p {t_end}
-.save v(clk) v(xcol.rbl) v(xcol.xsa.y)
+.save v(clk) v(xcol.rbl) v(xcol.xsa.a) v(xcol.xsa.y)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {{output}} v(clk) v(xcol.rbl) v(xcol.xsa.y)
+wrdata {{output}} v(clk) v(xcol.rbl) v(xcol.xsa.a) v(xcol.xsa.y)
 .endc
 .end

@@ -5,7 +5,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -21,6 +20,7 @@ STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 MODES = ("fast", "robust")
 
 DISTURBANCE = 0.060
+TRIP_CURRENT = 0.5e-6
 SAMPLES = 10
 FIRST_SEED = 1
 
@@ -30,7 +30,9 @@ FIRST_EDGE = 22 * NS
 TRIP_GUARD = 2 * NS
 # Bitline swing between which the ramp gives the capacitance, as shares of the trip voltage
 SLOPE_POINTS = (0.2, 0.8)
-# Instants of the current deck: leakage, then the fast and the robust trip levels
+# The ramp deck reads 1, 0 (fast), 1, 0 (robust), so DOUT always falls on a read of 0
+RAMP_CYCLES = (1, 3)
+# Instants of the current deck, whose sources step at 1 ns and 2 ns
 LEAK_AT = 0.9 * NS
 READ_AT = {"fast": 1.9 * NS, "robust": 2.9 * NS}
 SHARE_FROM = 0.95 * NS
@@ -47,6 +49,7 @@ LOG_ERRORS = re.compile(
     re.IGNORECASE | re.MULTILINE)
 KIT_LIBRARY = re.compile(r"(?im)^(\.lib\s+\S*corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\w+?)(_mismatch)?[ \t]*$")
 PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
+SEED_OPTION = re.compile(r"(?im)^(\.options?\b.*?\bseed\s*=\s*)(\d+)")
 
 
 class ModelError(RuntimeError):
@@ -58,6 +61,11 @@ class ModelError(RuntimeError):
 def q_function(x):
     """Tail probability of the standard normal distribution."""
     return 0.5 * math.erfc(x / math.sqrt(2))
+
+
+def log10_q_tail(x):
+    """log10 of Q(x) for large x, from the leading term of its asymptotic series."""
+    return (-x * x / 2 - math.log(x * math.sqrt(2 * math.pi))) / math.log(10)
 
 
 def access_time(t_wl, c_rbl_cc, v_trip, i_read, i_leak, t_sa, t_out):
@@ -97,7 +105,9 @@ def sampled_noise(frequency, density, delay):
     """RMS of the noise difference between the auto-zero release and a decision `delay` later.
 
     The auto-zero cancels what moves slower than the delay, so the power
-    spectrum is weighted by |1 - exp(-j 2 pi f delay)|^2.
+    spectrum is weighted by |1 - exp(-j 2 pi f delay)|^2 = 2 - 2 cos(2 pi f delay).
+    The weight swings faster than a log sweep samples it, so each interval is
+    integrated exactly with the power taken as linear in frequency across it.
     """
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
@@ -107,14 +117,26 @@ def sampled_noise(frequency, density, delay):
         raise ModelError("noise frequencies must be positive and increasing")
     if not delay > 0:
         raise ModelError(f"decision delay {delay!r} is not positive")
-    power = density ** 2 * 2 * (1 - np.cos(2 * math.pi * frequency * delay))
-    return math.sqrt(float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(frequency))))
+    power = density ** 2
+    omega = 2 * math.pi * delay
+    low, high = frequency[:-1], frequency[1:]
+    slope = np.diff(power) / np.diff(frequency)
+    offset = power[:-1] - slope * low
+
+    def cosine_part(f):
+        return (offset + slope * f) * np.sin(omega * f) / omega + slope * np.cos(omega * f) / omega ** 2
+
+    total = np.sum((power[:-1] + power[1:]) * (high - low) - 2 * (cosine_part(high) - cosine_part(low)))
+    return math.sqrt(max(float(total), 0.0))
 
 
 # Measurements
 
 def _crossing(traces, name, level, direction, after, before, what):
-    found = waves.crossing(traces.time, traces[name], level, direction, after=after)
+    try:
+        found = waves.crossing(traces.time, traces[name], level, direction, after=after)
+    except waves.WaveError as error:
+        raise ModelError(f"{what}: {error}") from None
     if found is None or found > before:
         raise ModelError(f"{what}: {name} never crosses {level:.4g} V ({direction}) "
                          f"between {after / NS:.3f} and {before / NS:.3f} ns")
@@ -133,8 +155,16 @@ def clock_edges(traces, vdd, count):
     return pairs
 
 
+@dataclass
+class TripPoint:
+    v_pre: float
+    v_trip: float
+    rise: float
+    fire: float
+
+
 def trip_points(traces, vdd, count):
-    """Return [(v_pre, v_trip, clock_rise)] of the first `count` cycles of a trip run.
+    """Return a TripPoint for each of the first `count` cycles of a trip run.
 
     v_pre is the bitline at the rising clock edge, v_trip how far below it the
     bitline is when y falls through half the supply.
@@ -147,42 +177,45 @@ def trip_points(traces, vdd, count):
         v_trip = v_pre - waves.value_at(traces.time, traces["xcol.rbl"], fire)
         if not 0 < v_trip < vdd:
             raise ModelError(f"{traces.path}: trip of {v_trip * 1e3:.1f} mV at {rise / NS:.3f} ns is not inside the supply")
-        found.append((v_pre, v_trip, rise))
+        found.append(TripPoint(v_pre, v_trip, rise, fire))
     return found
+
+
+def charge_per_volt(traces, point, current):
+    """Return (capacitance, coupling) of the bitline from the slow ramp before a trip.
+
+    The capacitance is the current over the slope, the coupling how far node a
+    moves for each volt of bitline.
+    """
+    what = f"{traces.path}, cycle at {point.rise / NS:.3f} ns"
+    times = [_crossing(traces, "xcol.rbl", point.v_pre - share * point.v_trip, "fall", point.rise, point.fire, what)
+             for share in SLOPE_POINTS]
+    swing = (SLOPE_POINTS[1] - SLOPE_POINTS[0]) * point.v_trip
+    if not times[1] > times[0] or not current > 0:
+        raise ModelError(f"{what}: the bitline does not fall steadily under {current:.3g} A")
+    node_a = [waves.value_at(traces.time, traces["xcol.xsa.a"], when) for when in times]
+    return current * (times[1] - times[0]) / swing, (node_a[0] - node_a[1]) / swing
 
 
 @dataclass
 class Ramp:
     v_pre: float
-    capacitance: float
-    coupling: float
     t_sa: float
     t_out: float
-    clock: float
     crossing: float
 
 
-def ramp_response(traces, vdd, v_trip, current, cycle):
-    """Measure one cycle of the ramp run: capacitance, coupling to node a, t_sa and t_out."""
+def ramp_response(traces, vdd, v_trip, cycle):
+    """Time one read of 0 of the ramp run: bitline trip to driver input (t_sa), then to DOUT (t_out)."""
     rise, fall = clock_edges(traces, vdd, cycle + 1)[cycle]
     what = f"{traces.path}, cycle at {rise / NS:.3f} ns"
-    rbl = "xcol.rbl"
-    v_pre = waves.value_at(traces.time, traces[rbl], rise)
-
-    # Take the slope where the sense amplifier is still linear
-    times = [_crossing(traces, rbl, v_pre - share * v_trip, "fall", rise, fall, what) for share in SLOPE_POINTS]
-    swing = (SLOPE_POINTS[1] - SLOPE_POINTS[0]) * v_trip
-    if not times[1] > times[0]:
-        raise ModelError(f"{what}: the bitline does not fall steadily")
-    capacitance = current * (times[1] - times[0]) / swing
-    node_a = [waves.value_at(traces.time, traces["xcol.xsa.a"], when) for when in times]
-    coupling = (node_a[0] - node_a[1]) / swing
-
-    # Time the trip, the driver input and DOUT
-    crossing = _crossing(traces, rbl, v_pre - v_trip, "fall", rise, fall, what)
+    v_pre = waves.value_at(traces.time, traces["xcol.rbl"], rise)
+    crossing = _crossing(traces, "xcol.rbl", v_pre - v_trip, "fall", rise, fall, what)
+    if waves.value_at(traces.time, traces["xcol.xsa.o"], crossing) > vdd / 2:
+        raise ModelError(f"{what}: the DOUT driver input is already high when the bitline trips")
     driver = _crossing(traces, "xcol.xsa.o", vdd / 2, "rise", crossing, fall, what)
     dout = _crossing(traces, "dout", vdd / 2, "fall", driver, fall, what)
-    return Ramp(v_pre, capacitance, coupling, driver - crossing, dout - driver, rise, crossing)
+    return Ramp(v_pre, driver - crossing, dout - driver, crossing)
 
 
 @dataclass
@@ -190,16 +223,19 @@ class Currents:
     read: dict
     leak: float
     share_charge: float
+    trip_leak: dict
 
 
 def cell_currents(traces, share_end):
-    """Read current at each trip level, worst-data leakage and the charge one read of 1 shares."""
+    """Read current at each trip level, worst-data leakage, the charge one read of 1 shares,
+    and the leakage of the trip run's column amid each slope window."""
     time = traces.time
 
     def drawn(name, when):
         return -waves.value_at(time, traces[name], when)
 
     read = {mode: drawn("i(vread)", when) for mode, when in READ_AT.items()}
+    trip_leak = {mode: drawn("i(vtrip)", when) for mode, when in READ_AT.items()}
     leak = drawn("i(vleak)", LEAK_AT)
     for mode, value in read.items():
         if not value > 0:
@@ -214,7 +250,7 @@ def cell_currents(traces, share_end):
     span = np.concatenate(([SHARE_FROM], time[inside], [share_end]))
     difference = np.interp(span, time, traces["i(vref)"] - traces["i(vshare)"])
     share_charge = float(np.sum(0.5 * (difference[1:] + difference[:-1]) * np.diff(span)))
-    return Currents(read, leak, share_charge)
+    return Currents(read, leak, share_charge, trip_leak)
 
 
 @dataclass
@@ -277,6 +313,17 @@ def read_spectrum(path):
     return data[:, 0], data[:, 1]
 
 
+def check_bias(log, vdd):
+    """Confirm from the noise run's log that auto-zero holds the first stage at its trip point."""
+    found = dict(re.findall(r"(?m)^v\(xcol\.xsa\.([ax])\)\s*=\s*(\S+)", log))
+    try:
+        bias = {node: float(found[node]) for node in ("a", "x")}
+    except (KeyError, ValueError):
+        raise ModelError(f"noise run: no operating point of nodes a and x in the log ({found})") from None
+    if not all(map(math.isfinite, bias.values())) or abs(bias["a"] - bias["x"]) > 0.02 * vdd:
+        raise ModelError(f"noise run: the first stage is not held at its trip point ({bias})")
+
+
 # Decks
 
 def fill(template, values):
@@ -287,11 +334,20 @@ def fill(template, values):
     return PLACEHOLDER.sub(lambda match: str(values[match[1]]), template)
 
 
-def header_variant(header, mismatch):
-    """The header with the kit's corner libraries switched to or from their mismatch sections."""
+def header_variant(header, mismatch, seed=None):
+    """The header with the kit's corner libraries switched to or from their mismatch sections.
+
+    A seed replaces the header's own, because ngspice draws every sample
+    from the first seed option it reads and ignores any later one.
+    """
     if not KIT_LIBRARY.search(header):
         raise ModelError("the header loads no kit corner library, so mismatch cannot be switched")
-    return KIT_LIBRARY.sub(lambda match: match[1] + match[2] + ("_mismatch" if mismatch else ""), header)
+    text = KIT_LIBRARY.sub(lambda match: match[1] + match[2] + ("_mismatch" if mismatch else ""), header)
+    if seed is not None:
+        text, count = SEED_OPTION.subn(lambda match: f"{match[1]}{seed}", text)
+        if not count:
+            text = f".option seed={seed}\n" + text
+    return text
 
 
 def parameters(**values):
@@ -376,7 +432,8 @@ def setup_from_environment(environ=os.environ):
             raise ModelError(f"{path} does not exist")
     label = ", ".join(f"{environ[name]}{unit}" for name, unit in
                       (("SIGNOFF_CORNER", ""), ("SIGNOFF_VDD", " V"), ("SIGNOFF_TEMP", " C")) if environ.get(name))
-    return Setup(Path(environ["SIGNOFF_DIR"]), header, Path(environ["SIGNOFF_NETLIST"]), stdcells, vdd, label)
+    return Setup(Path(environ["SIGNOFF_DIR"]).resolve(), header, Path(environ["SIGNOFF_NETLIST"]).resolve(),
+                 stdcells.resolve(), vdd, label)
 
 
 def simulate(setup, name, template, params="", header=None, minutes=BLOCK_MINUTES):
@@ -413,7 +470,8 @@ def _children_time():
     return usage.children_user + usage.children_system
 
 
-def _read(path, names):
+def read_traces(path, names):
+    """Read a wrdata file, turning any defect into a ModelError."""
     try:
         return waves.read(path, names)
     except waves.WaveError as error:
@@ -430,12 +488,15 @@ def run_model(setup):
     nominal = header_variant(setup.header, mismatch=False)
 
     # Trip points without mismatch
-    trip_traces = _read(simulate(setup, "trip", templates["trip"], parameters(tr1=FIRST_EDGE, t_end=FIRST_EDGE + 78 * NS), nominal),
-                        ["time", "clk", "xcol.rbl", "xcol.xsa.y"])
-    (v_pre, v_trip_fast, _), (_, v_trip_robust, _) = trip_points(trip_traces, vdd, 2)
-    v_trip = {"fast": v_trip_fast, "robust": v_trip_robust}
-    clock_delay = clock_edges(trip_traces, vdd, 1)[0][0] - FIRST_EDGE
-    print(f"model: V_pre {v_pre:.4f} V, V_trip fast {v_trip_fast * 1e3:.1f} mV, robust {v_trip_robust * 1e3:.1f} mV")
+    trip_traces = read_traces(
+        simulate(setup, "trip", templates["trip"],
+                 parameters(tr1=FIRST_EDGE, t_end=FIRST_EDGE + 78 * NS, i_trip=TRIP_CURRENT), nominal),
+        ["time", "clk", "xcol.rbl", "xcol.xsa.a", "xcol.xsa.y"])
+    trip = dict(zip(MODES, trip_points(trip_traces, vdd, 2)))
+    v_trip = {mode: trip[mode].v_trip for mode in MODES}
+    clock_delay = trip["fast"].rise - FIRST_EDGE
+    print(f"model: V_pre {trip['fast'].v_pre:.4f} V, V_trip fast {v_trip['fast'] * 1e3:.1f} mV, "
+          f"robust {v_trip['robust'] * 1e3:.1f} mV")
 
     # Transistor-level access path
     stimulus = ROOT / "build" / "access" / "stimulus.inc"
@@ -451,63 +512,68 @@ def run_model(setup):
         reads = load_expected(expected)
     except FunctionError as error:
         raise ModelError(str(error)) from None
-    access_traces = _read(simulate(setup, "access", access_deck(ROOT, netlist_text), header=nominal,
-                                   minutes=ACCESS_MINUTES),
-                          ["time", "clk", "dout", "clk_b", "rwl0", "rwl1", "xcol.rbl"])
+    access_traces = read_traces(
+        simulate(setup, "access", access_deck(ROOT, netlist_text), header=nominal, minutes=ACCESS_MINUTES),
+        ["time", "clk", "dout", "clk_b", "rwl0", "rwl1", "xcol.rbl"])
     path = access_path(access_traces, reads, vdd)
     for mode in MODES:
         print(f"model: transistor {mode} {path.transistor[mode] / NS:.3f} ns, read of 0 {path.read_zero[mode] / NS:.3f} ns, "
               f"t_wl {path.t_wl[mode] / NS:.3f} ns (CLK at the pin to RWL at 50%)")
     print(f"model: column clock to RWL {path.wordline_offset / NS:.3f} ns, read window {path.window / NS:.3f} ns")
 
-    # Cell currents and charge sharing
+    # Cell currents, leakage and charge sharing
     share_end = SHARE_EDGE + path.wordline_high
-    current_traces = _read(
+    slope_level = {mode: trip[mode].v_pre - v_trip[mode] * sum(SLOPE_POINTS) / 2 for mode in MODES}
+    current_traces = read_traces(
         simulate(setup, "current", templates["current"],
                  parameters(rbl_fast=vdd - v_trip["fast"], rbl_robust=vdd - v_trip["robust"],
+                            slope_fast=slope_level["fast"], slope_robust=slope_level["robust"],
                             t_end=max(READ_AT["robust"], share_end) + 0.1 * NS), nominal),
-        ["time", "i(vread)", "i(vleak)", "i(vshare)", "i(vref)"])
+        ["time", "i(vread)", "i(vleak)", "i(vshare)", "i(vref)", "i(vtrip)"])
     currents = cell_currents(current_traces, share_end)
     print(f"model: I_read fast {currents.read['fast'] * 1e6:.2f} uA, robust {currents.read['robust'] * 1e6:.2f} uA, "
           f"I_leak {currents.leak * 1e9:.3g} nA (15 cells holding 0), shared charge {currents.share_charge * 1e15:.3f} fC")
 
+    # Bitline capacitance from the slow ramp of the trip run
+    capacitance, coupling = {}, {}
+    for mode in MODES:
+        capacitance[mode], coupling[mode] = charge_per_volt(trip_traces, trip[mode], TRIP_CURRENT + currents.trip_leak[mode])
+        print(f"model: {mode} C_rbl + C_c {capacitance[mode] * 1e15:.2f} fF, node a follows the bitline by "
+              f"{coupling[mode]:.3f} (ramp of {TRIP_CURRENT * 1e6:g} uA plus {currents.trip_leak[mode] * 1e9:.3g} nA of leakage)")
+
     # Sense amplifier on a bitline ramped at the cell rate
     ramp_current = {mode: currents.read[mode] - currents.leak for mode in MODES}
-    ramp_traces = _read(
+    ramp_traces = read_traces(
         simulate(setup, "ramp", templates["ramp"],
                  parameters(i_fast=ramp_current["fast"], i_robust=ramp_current["robust"],
                             tr1=FIRST_EDGE, t_start=clock_delay + path.wordline_offset), nominal),
-        ["time", "clk", "xcol.rbl", "xcol.xsa.a", "xcol.xsa.o", "dout"])
-    ramp = {mode: ramp_response(ramp_traces, vdd, v_trip[mode], ramp_current[mode], cycle)
-            for cycle, mode in enumerate(MODES)}
+        ["time", "clk", "xcol.rbl", "xcol.xsa.o", "dout"])
+    ramp = {mode: ramp_response(ramp_traces, vdd, v_trip[mode], cycle) for cycle, mode in zip(RAMP_CYCLES, MODES)}
     for mode in MODES:
-        print(f"model: {mode} C_rbl + C_c {ramp[mode].capacitance * 1e15:.2f} fF, t_sa {ramp[mode].t_sa / NS:.3f} ns, "
-              f"t_out {ramp[mode].t_out / NS:.3f} ns, node a follows the bitline by {ramp[mode].coupling:.3f}")
+        print(f"model: {mode} t_sa {ramp[mode].t_sa / NS:.3f} ns, t_out {ramp[mode].t_out / NS:.3f} ns")
 
     # Model access time
-    model = {mode: access_time(path.t_wl[mode], ramp[mode].capacitance, v_trip[mode], currents.read[mode],
+    model = {mode: access_time(path.t_wl[mode], capacitance[mode], v_trip[mode], currents.read[mode],
                                currents.leak, ramp[mode].t_sa, ramp[mode].t_out) for mode in MODES}
     error_pct, worst = access_error_pct(model, path.transistor)
 
     # Noise estimate from .noise in fine auto-zero
     noise_path = simulate(setup, "noise", templates["noise"], header=nominal)
-    bias = dict(re.findall(r"(?m)^v\(xcol\.xsa\.([ax])\)\s*=\s*(\S+)", (setup.folder / "noise.log").read_text()))
-    if set(bias) != {"a", "x"} or abs(float(bias["a"]) - float(bias["x"])) > 0.02 * vdd:
-        raise ModelError(f"noise run: the first stage is not held at its trip point ({bias})")
+    check_bias((setup.folder / "noise.log").read_text(), vdd)
     frequency, density = read_spectrum(noise_path)
-    decision = path.wordline_offset + ramp["fast"].capacitance * v_trip["fast"] / ramp_current["fast"]
-    sigma_noise = sampled_noise(frequency, density, decision) / ramp["fast"].coupling
+    decision = path.wordline_offset + capacitance["fast"] * v_trip["fast"] / ramp_current["fast"]
+    sigma_noise = sampled_noise(frequency, density, decision) / coupling["fast"]
     print(f"model: sigma_noise {sigma_noise * 1e3:.3f} mV, an estimate from .noise at node a in fine auto-zero, "
           f"weighted for a decision {decision / NS:.3f} ns after release")
 
     # Trip spread from fixed seeds
-    mismatch = header_variant(setup.header, mismatch=True)
     samples = []
     for seed in range(FIRST_SEED, FIRST_SEED + SAMPLES):
-        sample = _read(simulate(setup, f"trip_seed{seed}", templates["trip"],
-                                parameters(tr1=FIRST_EDGE, t_end=FIRST_EDGE + 20 * NS) + f"\n.option seed={seed}", mismatch),
-                       ["time", "clk", "xcol.rbl", "xcol.xsa.y"])
-        samples.append(trip_points(sample, vdd, 1)[0][1])
+        sample = read_traces(simulate(setup, f"trip_seed{seed}", templates["trip"],
+                                      parameters(tr1=FIRST_EDGE, t_end=FIRST_EDGE + 20 * NS, i_trip=TRIP_CURRENT),
+                                      header_variant(setup.header, mismatch=True, seed=seed)),
+                             ["time", "clk", "xcol.rbl", "xcol.xsa.y"])
+        samples.append(trip_points(sample, vdd, 1)[0].v_trip)
     sigma_trip = float(np.std(samples, ddof=1))
     if not sigma_trip > 0:
         raise ModelError("every mismatch sample gave the same trip, so the seeds did not take")
@@ -515,12 +581,15 @@ def run_model(setup):
           f"(fast trips {', '.join(f'{value * 1e3:.1f}' for value in samples)} mV)")
 
     # Error rate under the disturbance
-    v_leak = leakage_droop(currents.leak, path.window, ramp["fast"].capacitance)
-    v_share = currents.share_charge / ramp["fast"].capacitance
+    v_leak = leakage_droop(currents.leak, path.window, capacitance["fast"])
+    v_share = currents.share_charge / capacitance["fast"]
     rate = error_rate(v_trip["fast"], DISTURBANCE, v_leak, v_share, sigma_trip, sigma_noise)
     margin = v_trip["fast"] - DISTURBANCE - v_leak - v_share
+    sigmas = margin / math.hypot(sigma_trip, sigma_noise)
     print(f"model: V_leak {v_leak * 1e3:.3f} mV, V_share {v_share * 1e3:.3f} mV, margin {margin * 1e3:.1f} mV, "
-          f"{margin / math.hypot(sigma_trip, sigma_noise):.1f} sigma")
+          f"{sigmas:.1f} sigma")
+    if rate == 0:
+        print(f"model: P_error about 1e{log10_q_tail(sigmas):.0f}, below the range of a double, so printed as 0")
     return {
         "model_fast_ns": model["fast"] / NS,
         "model_robust_ns": model["robust"] / NS,
@@ -540,7 +609,7 @@ def main(argv=None):
         setup = setup_from_environment()
         print(f"model: {setup.label or 'corner not named'}, decks in {setup.folder}", flush=True)
         figures, worst = run_model(setup)
-    except ModelError as error:
+    except (ModelError, waves.WaveError, FunctionError, OSError) as error:
         print(f"model: failed: {error}", file=sys.stderr)
         return 1
     print(f"model: larger access error in {worst} mode")
