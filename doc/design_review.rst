@@ -24,7 +24,7 @@ Findings of the first review
      - A fast read of 0 at ss slews X and Y through 2 uA limiters and misses 6 ns.
      - high
      - The second stage runs at full strength outside fine auto-zero. The first stage keeps its limiter while sensing (see case 2 below), and its current grows with the input overdrive.
-     - access bench: 2.25 to 2.39 ns fast and 2.31 to 2.52 ns robust at tt and fs, 1.0 V. The access decks save X, Y and RBL; the limiter currents are not saved yet.
+     - access bench at every corner, 1.0 V, -40 and 125 C: 1.88 to 2.79 ns fast and 1.91 to 2.89 ns robust, worst at ss. The access deck saves X, Y and RBL; the limiter currents are not saved yet. The model's ramp deck times the sense amplifier alone from the bitline trip (0.52 to 0.74 ns).
    * - DR-3
      - The falling edge after a read of 0 pushes current through the coupling capacitor and can flip the output before hold closes.
      - high
@@ -44,17 +44,17 @@ Findings of the first review
      - RST_N released in a high phase starts an access on an amplifier that was never auto-zeroed.
      - medium
      - RST_N clears every register asynchronously and EN is sampled at the falling edge.
-     - Every function bench releases RST_N 2 ns into a high phase with a write pending; the sequencer smoke test checks the same in d_cosim and on the gate-level netlist. The Icarus reset test is not built yet (pending).
+     - Every function bench releases RST_N 2 ns into a high phase with a write pending, and passes. The Icarus reset test releases RST_N in each clock phase with X on every pin and finds no unknown output.
    * - DR-7
      - MODE sampled at the rising edge races the trip step.
      - medium
      - EN and MODE go into falling-edge flip-flops.
-     - The pattern generator has the alternating-mode variant; its bench is not built yet (pending).
+     - The self-checking sequencer bench moves MODE and EN in every position relative to both edges and finds no failure; the planted fault that samples them at the rising edge fails it. The whole-macro function bench alternating MODE word by word is not built yet (pending).
    * - DR-8
      - A fast trip at a 90 mV floor gives a high error rate under the 60 mV stretch disturbance, and the trip grows with VDD.
      - medium
      - Windows at 1.0 V of 125 to 170 mV fast and 210 to 350 mV robust.
-     - ``make trip-corners``: fast 131 to 162 mV and robust 210 to 247 mV at 1.0 V over the five corners. The model command is not built yet.
+     - ``make trip-corners``: fast 131 to 162 mV and robust 210 to 247 mV at 1.0 V over the five corners. The model bench carries the leakage (at most 3.1 mV) and measured charge-sharing (8 to 15.6 mV) terms and predicts a fast-mode error rate below 1e-247 under 60 mV at every corner. The disturb case at the falling edge on a freshly written cell is not built yet.
    * - DR-9
      - Read energy of the sequencer, DOUT and ungated stages exceeds its budget.
      - medium
@@ -74,7 +74,7 @@ Findings of the first review
      - d_cosim shows no gate delay in the sequencer.
      - medium
      - d_cosim's output delay is set from the slow Liberty (0.6 ns), checked against the gate-level netlist (0.53 ns at ss, 1.0 V, -40 C).
-     - The sequencer smoke test compares both; the CLK-to-RWL comparison with the access bench is not built yet (pending).
+     - The sequencer smoke test compares both. The OpenROAD flow of the sequencer closes with 3.56 ns of setup and 0.094 ns of hold slack at the slow and fast corners with a 5% derate. The CLK-to-RWL comparison with the access bench is not built yet (pending).
 
 Cases of the second reading
 ---------------------------
@@ -94,7 +94,7 @@ Cases of the second reading
    * - 2
      - Auto-zero stores the trip of a limited inverter but sensing uses the unlimited one.
      - high
-     - The first stage keeps its limiter through the whole access and is bypassed only in the coarse reset, so the bias it settled at is the one it senses with. Trip sigma is 1.15 mV at tt and 2.97 mV (fast) and 4.84 mV (robust) at ss, 1.0 V, -40 C.
+     - The first stage keeps its limiter through the whole access and is bypassed only in the coarse reset, so the bias it settled at is the one it senses with. Trip sigma is 1.15 mV (fast) and 1.37 mV (robust) at tt and 2.97 mV and 4.84 mV at ss, 1.0 V, -40 C. A copy whose first stage runs at full strength while sensing, as the case describes, gave 2.40 mV and 2.51 mV at tt, so the effect is real but smaller than the case estimates here.
    * - 3
      - Robust mode can pass with little margin for trip spread, and the step size is printed but not bounded.
      - medium
@@ -102,4 +102,4 @@ Cases of the second reading
    * - 4
      - A read window up to a third of the leakage time allows several times the 10 mV leakage term.
      - medium
-     - The check that leakage droops RBL by at most 10 mV at the end of the window at 125 C is not built yet (pending). Bitline leakage of 15 cells at ff, 125 C is about 50 nA in the block run, under 1 mV/ns on 60 fF.
+     - The disturb bench now stores zeros in the 15 other words and ends with a read of ones without a step. It prints the bitline's droop below its precharge level when the window closes (disturb.leak_mv), and a goal bounds it at 10 mV. It is 0 mV at tt, ss and ff, because the trip step lifts the floating bitline above its precharge level by more than the leakage takes off within the window.

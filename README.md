@@ -20,21 +20,27 @@ Santrip is a 16-word by 16-bit SRAM macro on IHP SG13G2 (sg13_lv devices, one su
 
 ## Results
 
-Every figure below comes from the schematic (transistor-level SPICE with estimated wire loads), with the `signoff sim` run named beside it. No layout has been drawn yet, and the model is not built, so no figure is extracted or from the model.
+Every figure below is from the schematic (transistor-level SPICE with estimated wire loads) or from the model, as marked, and names the run that made it. No layout has been drawn yet, so no figure is extracted. `signoff run` means the whole sign-off of signoff/santrip.toml; `signoff sim BENCH` means that bench alone at the corners named.
 
-| Row | Limit | Result | Run |
+| Row | Limit | Result | Source and run |
 |---|---|---|---|
-| function_fast, function_robust | 0 errors | see below | `signoff run`, whole macro, tt |
-| access_fast | 6 ns at 1.0 V | 2.25 to 2.39 ns (tt, fs) | `signoff sim ... access` at tt and fs, 1.0 V, -40 and 125 C |
-| access_robust (stretch) | 9 ns at 1.0 V | 2.31 to 2.52 ns (tt, fs) | same runs |
-| disturb_robust | 0 flips | 0 flips, step 271 to 274 mV on RBL | `signoff sim ... disturb` at tt and fs |
-| trip_sigma_fast | 12 mV | 1.15 mV (tt), 2.97 mV (ss) | `signoff sim ... trip`, 30 fixed-seed samples, 1.0 V, -40 C |
+| function_fast | 0 errors | 0 at all five corners | schematic, `signoff run` |
+| function_robust | 0 errors | 0 at all five corners | schematic, `signoff run` |
+| access_fast | 6 ns at 1.0 V | 1.88 to 2.79 ns, worst at ss, -40 C | schematic, `signoff sim model` (its transistor access path) at every corner, -40 and 125 C |
+| access_robust (stretch) | 9 ns at 1.0 V | 1.91 to 2.89 ns, worst at ss | same runs |
+| disturb_robust | 0 flips | 0 flips, steps of 216 to 274 mV, leakage droop 0 mV | schematic, `signoff sim disturb` at every corner |
+| trip_sigma_fast | 12 mV | 1.15 mV (tt), 2.97 mV (ss) | schematic, `signoff sim trip`, 30 fixed-seed samples at 1.0 V, -40 C |
 | trip_sigma_robust | 12 mV | 1.37 mV (tt), 4.84 mV (ss) | same runs |
-| read_energy | 4 pJ | 5.69 pJ, unmet (sequencer 0.39, sense amplifiers 4.27, rest 1.02) | `signoff sim ... energy` at tt |
-| standby_current | 50 uA | 10.8 uA | `signoff sim ... standby` at ff |
-| autozero_startup | 5 ns | 4.85 ns (tt), 4.05 ns (sf), unmet at ff (5.88 ns), fs (8.86 ns) and ss (no operating point) | `signoff sim ... startup` at each corner |
-| autozero_phase_margin | 45 deg | not measured, no bench yet | |
-| model rows, sequencer rows | | not built yet | |
+| read_energy | 4 pJ | 5.69 pJ, unmet (sequencer 0.39, sense amplifiers 4.27, rest 1.02) | schematic, `signoff sim energy` at tt |
+| standby_current | 50 uA | 10.8 uA | schematic, `signoff sim standby` at ff |
+| autozero_phase_margin | 45 deg | 65.6 deg (ss) to 96.5 deg (ff) | schematic, `signoff sim stability` at every corner |
+| autozero_startup | 5 ns | 4.85 ns (tt) and 4.05 ns (sf), unmet at ff (5.88 ns), fs (8.86 ns) and ss (no operating point) | schematic, `signoff sim startup` at every corner |
+| model_access | 15% | 4.2% to 6.4% | model against schematic, `signoff sim model` at every corner, -40 and 125 C |
+| model_error_rate (stretch) | 1e-6 | below 1e-247 at every point | model, same runs |
+| sequencer_bench | 0 failures | 0 (4,093 cycles) | RTL in Icarus, `signoff sim sequencer_bench` |
+| sequencer_reset | 0 unknown | 0 | RTL in Icarus, `signoff sim sequencer_reset` |
+| sequencer setup and hold slack | 0 ns | 3.56 ns and 0.094 ns | routed sequencer, `signoff sim sequencer_flow` |
+| sequencer_route | 0 violations | 0 | same run |
 
 The trip point without mismatch, from `make trip-corners` (schematic), lies inside the windows of the plan at 1.0 V at every corner:
 
@@ -46,7 +52,7 @@ The trip point without mismatch, from `make trip-corners` (schematic), lies insi
 | sf, -40 C | 131 mV | 210 mV | 141 mV | 246 mV |
 | fs, 125 C | 150 mV | 229 mV | 162 mV | 266 mV |
 
-Every row that is not met, and every part not built yet, is listed in signoff/pending, which CI prints.
+Every row that is not met, and every part not built yet, is listed in signoff/pending, which CI prints. The design failures met so far are in doc/failures.md, and the findings of the design review with the runs that cover them in doc/design_review.rst.
 
 ## Pins and timing
 
@@ -70,16 +76,30 @@ The main job runs the whole-macro function bench at the typical corner (sequence
 
     make function
 
+At tt it checks 34 reads of 16 bits and reports `errors = 0` after about 46 CPU minutes (schematic, `signoff run`).
+
 The tests and the whole sign-off:
 
     make test
 
 `make test` runs pytest, then `signoff run signoff/santrip.toml`. The `signoff` command is a tool that the project needs and does not ship; it must be on the PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Other targets: `make all` builds the sequencer simulation, its gate-level netlist and the bench stimuli; `make trip-corners` runs the trip bench without mismatch at every corner at 1.0 and 1.32 V.
+Other targets: `make all` builds the sequencer simulation, its gate-level netlist and the bench stimuli, and `make trip-corners` runs the trip bench without mismatch at every corner at 1.0 and 1.32 V. The sequencer's own checks run alone with `make -f rtl/rtl.mk sequencer-bench`, `sequencer-reset` and `sequencer-flow`.
 
-Tools used: ngspice 45 with the kit's OSDI models, Icarus Verilog (d_cosim through ivlng), Yosys with read_slang, Python 3 with numpy and pytest, and signoff. `.ci/run` installs what is missing.
+Tools used: ngspice 45 with the kit's OSDI models, Icarus Verilog (d_cosim through ivlng), Yosys with read_slang, OpenROAD-flow-scripts for the sequencer, Python 3 with numpy and pytest, and signoff. `.ci/run` installs what is missing. doc/plots.py, which draws the datasheet plot, also needs matplotlib.
 
 ## Simulation time
 
-A 4-cycle whole-macro transient at ss, 1.0 V, -40 C took 123 s of CPU on one thread. PSP model evaluation of about 4,500 devices takes 95% of it. The function pattern has 70 cycles, so each whole-macro function run takes about 35 to 45 CPU minutes, and the two function benches at five corners dominate the sign-off.
+The whole-macro decks dominate. A 4-cycle whole-macro transient at ss, 1.0 V, -40 C took 123 s of CPU on one thread, and PSP model evaluation of about 4,500 devices takes 95% of it. Each function run (70 cycles) takes about 46 CPU minutes.
+
+| Bench | CPU time of one run at its slowest corner |
+|---|---|
+| function_fast, function_robust | about 46 min (fs) |
+| model | about 4.5 min, of which 2 to 3 min is the transistor access path |
+| access, disturb | about 3 min |
+| energy, standby | about 5 min |
+| trip | about 16 s for each of 30 samples |
+| startup, stability, rowdec | under 1 min |
+| sequencer_flow | about 1 min on 2 cores |
+
+The whole sign-off therefore needs about 650 CPU minutes, well over the 240 minutes that the plan budgets, and `make test` starts all ten function runs at once (`-j 10`). See the end of this file for the wall time of the last run.
