@@ -75,7 +75,7 @@ XW14 dout14 vss cparasitic c=5f
 XL15 dout_l15 dout15 vpin vss sg13g2_buf_1
 XW15 dout15 vss cparasitic c=5f
 
-.option method=gear reltol=1e-3 klu
+.option method=gear reltol=1e-4 klu
 .tran 0.1n {t_end} 0 0.2n
 .save i(vseq) i(vsa) i(vrest) v(vseq) v(dout0) v(dout1) v(clk)
 

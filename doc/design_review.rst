@@ -59,7 +59,7 @@ Findings of the first review
      - Read energy of the sequencer, DOUT and ungated stages exceeds its budget.
      - medium
      - DIN bank clock-gated, output stage cut off while auto-zero runs, limited fine bias.
-     - energy bench with separate supplies: sequencer 0.39 pJ, sense amplifiers 4.27 pJ, rest 1.02 pJ, total 5.69 pJ against 4 pJ. Open, listed in signoff/pending.
+     - energy bench with separate supplies: sequencer 0.38 pJ, sense amplifiers 4.23 pJ, rest 0.99 pJ, total 5.60 pJ against 4 pJ. Open, listed in signoff/pending.
    * - DR-10
      - Whole-macro transients are too slow for CI.
      - high
@@ -98,8 +98,8 @@ Cases of the second reading
    * - 3
      - Robust mode can pass with little margin for trip spread, and the step size is printed but not bounded.
      - medium
-     - Two goals in signoff/santrip.toml: trip.robust_mv at least 202 mV (120 + 10 + 15 mV plus 4.75 times the 12 mV limit) and disturb.step_mv at least 120 mV. The robust trip is 210 to 247 mV at 1.0 V, and the step 271 to 274 mV.
+     - Two rows of the project's own configuration: trip_robust_floor, the nominal robust trip at 1.0 V at every corner, at least 202 mV (120 + 10 + 15 mV plus 4.75 times the 12 mV limit), and disturb_step, the coupled step at least 120 mV. The robust trip is 210 to 247 mV, and the step 199 to 269 mV.
    * - 4
      - A read window up to a third of the leakage time allows several times the 10 mV leakage term.
      - medium
-     - The disturb bench now stores zeros in the 15 other words and ends with a read of ones without a step. It prints the bitline's droop below its precharge level when the window closes (disturb.leak_mv), and a goal bounds it at 10 mV. It is 0 mV at tt, ss and ff, because the trip step lifts the floating bitline above its precharge level by more than the leakage takes off within the window.
+     - The disturb bench now stores zeros in the 15 other words and ends with a read of ones without a step. It prints the bitline's droop below its precharge level when the window closes, and the project's row window_leakage bounds it at 10 mV. It is 0 mV at every corner, because the trip step lifts the floating bitline above its precharge level by more than the leakage takes off within the window.

@@ -26,15 +26,17 @@ Every figure below is from the schematic (transistor-level SPICE with estimated 
 |---|---|---|---|
 | function_fast | 0 errors | 0 at all five corners | schematic, `signoff run` |
 | function_robust | 0 errors | 0 at all five corners | schematic, `signoff run` |
-| access_fast | 6 ns at 1.0 V | 1.88 to 2.79 ns, worst at ss, -40 C | schematic, `signoff sim model` (its transistor access path) at every corner, -40 and 125 C |
-| access_robust (stretch) | 9 ns at 1.0 V | 1.91 to 2.89 ns, worst at ss | same runs |
-| disturb_robust | 0 flips | 0 flips, steps of 216 to 274 mV, leakage droop 0 mV | schematic, `signoff sim disturb` at every corner |
-| trip_sigma_fast | 12 mV | 1.15 mV (tt), 2.97 mV (ss) | schematic, `signoff sim trip`, 30 fixed-seed samples at 1.0 V, -40 C |
+| access_fast | 6 ns at 1.0 V | 1.88 to 2.79 ns, worst at ss, -40 C | schematic, `signoff run`, every corner at -40 and 125 C |
+| access_robust (stretch) | 9 ns at 1.0 V | 1.91 to 2.89 ns, worst at ss | same run |
+| disturb_robust | 0 flips | 0 flips under steps of 199 to 269 mV | schematic, `signoff run` |
+| disturb_step, window_leakage (own rows) | at least 120 mV, at most 10 mV | 199 mV (sf), 0 mV at every corner | schematic, `signoff run` |
+| trip_robust_floor (own row) | at least 202 mV at 1.0 V | 210 mV (sf) to 247 mV (ss) | schematic, `signoff sim trip` at every corner |
+| trip_sigma_fast | 12 mV | 1.15 mV (tt), 2.97 mV (ss) | schematic, `signoff run`, 30 fixed-seed samples at 1.0 V, -40 C |
 | trip_sigma_robust | 12 mV | 1.37 mV (tt), 4.84 mV (ss) | same runs |
-| read_energy | 4 pJ | 5.69 pJ, unmet (sequencer 0.39, sense amplifiers 4.27, rest 1.02) | schematic, `signoff sim energy` at tt |
-| standby_current | 50 uA | 10.8 uA | schematic, `signoff sim standby` at ff |
-| autozero_phase_margin | 45 deg | 65.6 deg (ss) to 96.5 deg (ff) | schematic, `signoff sim stability` at every corner |
-| autozero_startup | 5 ns | 4.85 ns (tt) and 4.05 ns (sf), unmet at ff (5.88 ns), fs (8.86 ns) and ss (no operating point) | schematic, `signoff sim startup` at every corner |
+| read_energy | 4 pJ | 5.60 pJ, unmet (sequencer 0.38, sense amplifiers 4.23, rest 0.99) | schematic, `signoff sim energy` at tt |
+| standby_current | 50 uA | 10.9 uA | schematic, `signoff run` at ff |
+| autozero_phase_margin | 45 deg | 65.6 deg (ss) to 96.5 deg (ff) | schematic, `signoff run` |
+| autozero_startup | 5 ns | 4.85 ns (tt) and 4.05 ns (sf), unmet at ff (5.88 ns), fs (8.86 ns) and ss (no operating point) | schematic, `signoff run` |
 | model_access | 15% | 4.2% to 6.4% | model against schematic, `signoff sim model` at every corner, -40 and 125 C |
 | model_error_rate (stretch) | 1e-6 | below 1e-247 at every point | model, same runs |
 | sequencer_bench | 0 failures | 0 (4,093 cycles) | RTL in Icarus, `signoff sim sequencer_bench` |
@@ -97,9 +99,10 @@ The whole-macro decks dominate. A 4-cycle whole-macro transient at ss, 1.0 V, -4
 | function_fast, function_robust | about 46 min (fs) |
 | model | about 4.5 min, of which 2 to 3 min is the transistor access path |
 | access, disturb | about 3 min |
-| energy, standby | about 5 min |
+| energy | about 7 min |
+| standby | about 5 min |
 | trip | about 16 s for each of 30 samples |
 | startup, stability, rowdec | under 1 min |
 | sequencer_flow | about 1 min on 2 cores |
 
-The whole sign-off therefore needs about 650 CPU minutes, well over the 240 minutes that the plan budgets, and `make test` starts all ten function runs at once (`-j 10`). See the end of this file for the wall time of the last run.
+The last whole run, `.ci/run` in a clean clone on 8 cores with an empty HOME, took 77 minutes of wall time and 538 CPU minutes, before the model bench (about 45 CPU minutes more) was added. That is well over the 240 CPU minutes that the plan budgets. `make test` starts all ten function runs at once (`-j 10`), so that none waits for a second round.

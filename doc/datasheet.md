@@ -21,11 +21,11 @@ The plot shows a read of 1 and then a read of 0 in fast mode at fs, 1.0 V, 125 C
 | Trip point, fast / robust | 1.0 V, every corner, no mismatch | 131 to 162 mV / 210 to 247 mV | `make trip-corners`, schematic |
 | Trip spread (sigma), fast / robust | tt, 1.0 V, -40 C | 1.15 / 1.37 mV | trip bench, 30 samples, schematic |
 | Trip spread (sigma), fast / robust | ss, 1.0 V, -40 C | 2.97 / 4.84 mV | trip bench, 30 samples, schematic |
-| Disturbance rejection, robust mode | every corner | no flip under 216 to 274 mV, 2 ns steps | disturb bench, schematic |
+| Disturbance rejection, robust mode | every corner | no flip under 199 to 269 mV, 2 ns steps | disturb bench, schematic |
 | Auto-zero phase margin | every corner | 65.6 to 96.5 deg | stability bench, schematic |
 | Auto-zero start-up to 2 mV | tt / sf | 4.85 / 4.05 ns (unmet at ff, fs and ss) | startup bench, schematic |
-| Read energy per checkerboard word | tt, 1.2 V, 27 C, 50 MHz | 5.69 pJ (limit 4 pJ, unmet) | energy bench, schematic |
-| Standby current | ff, 1.32 V, 125 C | 10.8 uA | standby bench, schematic |
+| Read energy per checkerboard word | tt, 1.2 V, 27 C, 50 MHz | 5.60 pJ (limit 4 pJ, unmet) | energy bench, schematic |
+| Standby current | ff, 1.32 V, 125 C | 10.9 uA | standby bench, schematic |
 | Area | | not reported, the column is not drawn yet | |
 
 The model of access time agrees with the transistor access path within 4.2% to 6.4% at every corner (model bench). All runs are `signoff sim` or `signoff run` runs of signoff/santrip.toml.

@@ -27,4 +27,12 @@ Three changes were tried outside the sign-off, each run at all five corners with
 None of them meets 5 ns at every corner, so the first cut stays and the row stays in signoff/pending with its best figure. A bias that keeps the limited and full-strength trips equal by construction, such as a replica-biased tail, is the next step.
 
 ## Read energy over the limit
-The energy bench at tt gives 5.69 pJ per checkerboard read against 4 pJ. The sense amplifiers take 4.27 pJ of it. A column-level run at tt puts about a third of each amplifier's charge per cycle into the first 1.5 ns of the low phase (coarse reset at full strength and the falling-edge switching), a fifth into fine settling and two fifths into the high phase. Change 2 above cut the total by 17% but broke start-up at ff, sf and ss, so it was not kept. The row stays in signoff/pending.
+The energy bench at tt gives 5.60 pJ per checkerboard read against 4 pJ. The sense amplifiers take 4.23 pJ of it. A column-level run at tt puts about a third of each amplifier's charge per cycle into the first 1.5 ns of the low phase (coarse reset at full strength and the falling-edge switching), a fifth into fine settling and two fifths into the high phase. Change 2 above cut the sense-amplifier charge by 17% but broke start-up at ff, sf and ss, so it was not kept. The row stays in signoff/pending.
+
+## Energy bench lost convergence after the row-decoder update
+With the final row decoder the energy bench stopped at tt with "timestep too small" on the reset pin of the gate-level sequencer, 31 ns into the run, at reltol=1e-3.
+The energy deck now runs at reltol=1e-4, which costs about 7 CPU minutes and gives 5.60 pJ.
+
+## Goals could not read bench figures
+Bounds on the robust trip, the coupled step and the leakage droop were first written as [[goal]] entries on bench figures, which the sign-off cannot see, so the goals check stopped with an error.
+They are now rows of the project's own configuration: trip_robust_floor, disturb_step and window_leakage.
