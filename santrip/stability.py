@@ -71,7 +71,7 @@ def phase_margin(frequency, gain):
     return 180.0 + math.degrees(crossing), unity
 
 
-def deck(header, netlist, ports, loops):
+def deck(header, netlist, ports, body, loops):
     """Return the ngspice deck: one voltage-injected and one current-injected copy of each broken loop."""
     lines = ["Santrip auto-zero loop gain", f".include {header}", f".include {netlist}",
              "VDD vdd 0 {vdd}", "VRBL rbl 0 {vdd}"]
@@ -80,7 +80,7 @@ def deck(header, netlist, ports, loops):
     saved = []
     for index, (label, loop) in enumerate(loops.items()):
         name = f"santrip_sense_loop{index}"
-        lines.append(broken_copy(ports, SENSE_BODY, name, loop))
+        lines.append(broken_copy(ports, body, name, loop))
         for kind, values in (("v", "va=1 ia=0"), ("i", "va=0 ia=1")):
             instance = f"X{kind}{index}"
             nodes = ["0" if node == "vss" else node if node in BIAS or node in ("rbl", "vdd") else f"{instance}_{node}"
@@ -93,8 +93,6 @@ def deck(header, netlist, ports, loops):
     return "\n".join(lines) + "\n"
 
 
-SENSE_BODY = []
-
 
 def main():
     try:
@@ -105,8 +103,7 @@ def main():
         return 1
     try:
         ports, body = sense_subcircuit(Path(netlist).read_text())
-        SENSE_BODY[:] = body
-        (folder / "loop.sp").write_text(deck(header, netlist, ports, LOOPS))
+        (folder / "loop.sp").write_text(deck(header, netlist, ports, body, LOOPS))
         print("stability: running the loop-gain deck")
         done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
         (folder / "loop.log").write_text(done.stdout + done.stderr)
