@@ -105,4 +105,4 @@ The whole-macro decks dominate. A 4-cycle whole-macro transient at ss, 1.0 V, -4
 | startup, stability, rowdec | under 1 min |
 | sequencer_flow | about 1 min on 2 cores |
 
-The last whole run, `.ci/run` in a clean clone on 8 cores with an empty HOME, took 77 minutes of wall time and 538 CPU minutes, before the model bench (about 45 CPU minutes more) was added. That is well over the 240 CPU minutes that the plan budgets. `make test` starts all ten function runs at once (`-j 10`), so that none waits for a second round.
+The last whole run, `.ci/run` in a clean clone on 8 cores with an empty HOME, took 78 minutes of wall time and 589 CPU minutes and ended SIGNOFF OPEN, with read_energy and autozero_startup open. That is well over the 240 CPU minutes that the plan budgets. `make test` starts all ten function runs at once (`-j 10`), so that none waits for a second round.
