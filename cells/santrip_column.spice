@@ -2,10 +2,9 @@
 
 .include santrip_bitcell.spice
 .include santrip_precharge.spice
-.include santrip_phase.spice
 .include santrip_sense.spice
 
-.subckt santrip_column wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wbl wblb clk win sa_en mode dout vdd vddsa vss
+.subckt santrip_column wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wbl wblb pre_n az az_n stepf stepr stepz reg open open_n park park_n vbn vbp dout vdd vddsa vss
 * bit cells on one read bitline
 XB0 wwl0 rwl0 wbl wblb rbl vdd vss santrip_bitcell
 XB1 wwl1 rwl1 wbl wblb rbl vdd vss santrip_bitcell
@@ -29,10 +28,7 @@ XCWR rbl vss cparasitic c=8f
 XCWW wbl vss cparasitic c=8f
 XCWB wblb vss cparasitic c=8f
 
-* precharge and local phase order
+* precharge and sense amplifier
 XPRE pre_n rbl vdd santrip_precharge
-XPH clk win sa_en mode pre_n az az_n coarse coarse_n fine fine_n stepf stepr reg open open_n park park_n vddsa vss santrip_phase
-
-* sense amplifier
-XSA rbl az az_n coarse coarse_n fine fine_n stepf stepr reg open open_n park park_n dout vddsa vss santrip_sense
+XSA rbl az az_n stepf stepr stepz reg open open_n park park_n vbn vbp dout vddsa vss santrip_sense
 .ends santrip_column

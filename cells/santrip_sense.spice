@@ -1,47 +1,53 @@
 * Santrip non-strobed regenerative sense amplifier
 
-.subckt santrip_sense rbl az az_n coarse coarse_n fine fine_n stepf stepr reg open open_n park park_n dout vdd vss
-* input coupling and trip select
-XCC rbl a cap_cmim w=4.4u l=4.4u $ 29 fF, about three times the rest of node a, small enough for a fast auto-zero at ss
-XCSF a stepf cap_cmim w=1.14u l=1.14u $ fast step, near the smallest MIM (1.14 um), sets the fast trip with the regeneration threshold
-XCSR a stepr cap_cmim w=1.2u l=1.2u $ extra robust step, added to the fast one in robust mode
+.subckt santrip_sense rbl az az_n stepf stepr stepz reg open open_n park park_n vbn vbp dout vdd vss
+* input coupling, five 2 um MIM units
+XCC1 rbl a cap_cmim w=2u l=2u $ one of five units, 32 fF in all against about 20 fF of gate and switch on a
+XCC2 rbl a cap_cmim w=2u l=2u $ coupling unit
+XCC3 rbl a cap_cmim w=2u l=2u $ coupling unit
+XCC4 rbl a cap_cmim w=2u l=2u $ coupling unit
+XCC5 rbl a cap_cmim w=2u l=2u $ coupling unit
 
-* first stage, limited through the whole access
-XM1 x a h1 vdd sg13_lv_pmos w=2u l=0.13u $ wide for gm at ss, 1.0 V, -40 C, where mid-rail is near threshold
-XM2 x a f1 vss sg13_lv_nmos w=1u l=0.13u $ half the PMOS width puts the trip near mid-rail
-XL1P h1 vss vdd vdd sg13_lv_pmos w=0.15u l=0.6u $ head limiter, about 3 uA of bias at tt
-XL1N f1 vdd vss vss sg13_lv_nmos w=0.15u l=1.2u $ foot limiter, matched to the head at tt
-XB1P h1 coarse_n vdd vdd sg13_lv_pmos w=1u l=0.13u $ coarse-reset bypass only, so sensing sees the stored bias
-XB1N f1 coarse vss vss sg13_lv_nmos w=0.5u l=0.13u $ coarse-reset bypass only
+* trip select, one series pair of units per step
+* The middle node of each pair is held at vss whenever its step line is low,
+* because a node between two capacitors alone has no operating point.
+XSF1 stepf mf cap_cmim w=2u l=2u $ fast pair, half a unit against five sets the fast trip near VDD/10
+XSF2 mf a cap_cmim w=2u l=2u $ fast pair
+XRF mf stepz vss vss sg13_lv_nmos w=0.15u l=0.5u $ long channel, leaks little while the pair carries the step
+XSR1 stepr mr cap_cmim w=2u l=2u $ robust pair, doubles the step in robust mode
+XSR2 mr a cap_cmim w=2u l=2u $ robust pair
+XRR mr stepz vss vss sg13_lv_nmos w=0.15u l=0.5u $ long channel, as XRF
+
+* first stage, NMOS side limited by the tail
+XM1 x a vdd vdd sg13_lv_pmos w=4u l=0.13u $ sized for about 0.7 uA at its trip at ss, 1.0 V, -40 C
+XM2 x a t1 vss sg13_lv_nmos w=2u l=0.13u $ half the PMOS width puts the unlimited trip near mid-rail
+XT1 t1 vbn vss vss sg13_lv_nmos w=0.4u l=0.2u $ half the reference diode, 3 uA at tt, small so the bias line settles fast
 
 * first auto-zero switch, PMOS main device
-XS1P a az_n x vdd sg13_lv_pmos w=1u l=0.13u $ main device, its charge lifts a when it opens
-XS1N a az x vss sg13_lv_nmos w=0.3u l=0.13u $ helper, a third of the main device
+XS1P a az_n x vdd sg13_lv_pmos w=1.5u l=0.13u $ main device, its charge lifts a when it opens and sets the fast trip above 125 mV at fs
+XS1N a az x vss sg13_lv_nmos w=0.45u l=0.13u $ helper, a third of the main device
 
 * interstage coupling
-XC2 x b cap_cmim w=2.2u l=2.2u $ 7.6 fF against about 2 fF of second-stage gate
+XC2 x b cap_cmim w=2u l=2u $ one unit against about 4 fF of second-stage gate
 
-* second stage, limited only in fine auto-zero
-XM3 y b h2 vdd sg13_lv_pmos w=1u l=0.13u $ half the first stage, its offset is divided by the first-stage gain
-XM4 y b f2 vss sg13_lv_nmos w=0.5u l=0.13u $ same ratio as the first stage
-XL2P h2 vss vdd vdd sg13_lv_pmos w=0.15u l=0.6u $ head limiter, about 3 uA at tt
-XL2N f2 vdd vss vss sg13_lv_nmos w=0.15u l=1.2u $ foot limiter
-XB2P h2 fine vdd vdd sg13_lv_pmos w=1u l=0.13u $ bypass outside fine auto-zero, full strength when sensing
-XB2N f2 fine_n vss vss sg13_lv_nmos w=0.5u l=0.13u $ bypass outside fine auto-zero
+* second stage, PMOS side limited by the tail
+XM3 y b t2 vdd sg13_lv_pmos w=2u l=0.13u $ half the first stage, its offset is divided by the first-stage gain
+XT2 t2 vbp vdd vdd sg13_lv_pmos w=0.8u l=0.2u $ half the reference diode, 3 uA at tt
+XM4 y b vss vss sg13_lv_nmos w=1u l=0.13u $ unlimited, pulls y down at full strength on a read of 0
 
 * second auto-zero switch, NMOS main device
 XS2N b az y vss sg13_lv_nmos w=0.5u l=0.13u $ main device, its charge pulls b down when it opens
-XS2P b az_n y vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum helper for the coarse reset near vdd
+XS2P b az_n y vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum helper
 
 * regeneration
 XM5 a x r5 vss sg13_lv_nmos w=0.5u l=0.13u $ pulls a toward y once x rises above y
 XM6 r5 reg y vss sg13_lv_nmos w=1u l=0.13u $ regeneration switch, wider than the device it enables
 
-* standby parking
-XPA a park_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ holds a at vdd, so x and y rest at the rails
-XPB b park vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds b at vss
+* parking, the state a read of 0 leaves
+XPA a park vss vss sg13_lv_nmos w=0.5u l=0.13u $ holds a at vss, so x rests at vdd and the first stage draws nothing
+XPB b park_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ holds b at vdd, so y rests at vss and the second stage draws nothing
 
-* output stage, cut off while auto-zero runs
+* output stage, cut off outside the read window
 XO1 on y vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ clocked inverter from y
 XO2 on open_n o vdd sg13_lv_pmos w=0.6u l=0.13u $ enable, series PMOS
 XO3 o open om vss sg13_lv_nmos w=0.3u l=0.13u $ enable, series NMOS
