@@ -102,11 +102,11 @@ XRW2 rwl_q rwl_go vdd vss santrip_inv
 
 * tail reference, on while the macro is enabled
 XREN rtop sa_en_n vdd vdd sg13_lv_pmos w=1u l=0.13u $ enable, small drop at 6 uA
-XRREF rtop vbn vss rhigh w=0.5u l=44u $ 120 kOhm sets 6 uA at tt, 1.2 V, twice the tail current, so the lines settle twice as fast
-XRDN vbn vbn vss vss sg13_lv_nmos w=0.8u l=0.2u $ diode, twice the first-stage tail
+XRREF rtop vbn vss rhigh w=0.5u l=44u $ 120 kOhm sets 6 uA at tt, 1.2 V, more than the tails, so the lines settle fast
+XRDN vbn vbn vss vss sg13_lv_nmos w=0.8u l=0.2u $ diode, 2.4 times the first-stage tail
 XROFFN vbn sa_en_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds the tails off in standby
 XRMN vbp vbn vss vss sg13_lv_nmos w=0.8u l=0.2u $ mirror into the PMOS diode, 6 uA
-XRDP vbp vbp vdd vdd sg13_lv_pmos w=1.6u l=0.2u $ diode, twice the second-stage tail
+XRDP vbp vbp vdd vdd sg13_lv_pmos w=1.6u l=0.2u $ diode, 2.4 times the second-stage tail
 XROFFP vbp sa_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ holds the tails off in standby
 
 * kick both bias lines past their levels when the macro wakes
