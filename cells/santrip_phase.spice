@@ -58,10 +58,12 @@ XAZ1 low sa_en open_n az_i vdd vss santrip_nand3
 XAZ2 az_i az vdd vss santrip_line
 XAZ3 az az_n vdd vss santrip_line
 
-* precharge with auto-zero, and all through standby
+* precharge while parked, and with auto-zero
+* Precharge starts once the window has closed, while park still holds a at
+* vss, so the bitline's return to vdd never pushes a above its trip.
 XPR1 low open_n pre_q vdd vss santrip_nand2
 XPR2 pre_q pre_on vdd vss santrip_inv
-XPR3 pre_on sa_en_n pre_i vdd vss santrip_nor2
+XPR3 pre_on park_i pre_i vdd vss santrip_nor2
 XPR4 pre_i pre_b vdd vss santrip_inv
 XPR5 pre_b pre_n vdd vss santrip_line
 
