@@ -3,13 +3,15 @@
 PYTHON ?= python3
 CONFIG := signoff/santrip.toml
 
-# The ten whole-macro function runs take most of the sign-off, so they start
-# together even on fewer cores, rather than leaving two for a second round
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 10 ] && echo $$n || echo 10)
+SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all function test signoff clean trip-corners hold-high
+# Integration of the whole-macro decks, tight or fast; CI runs fast
+METHOD ?= fast
+METHODS_JOBS ?= 2
 
-all: rtl netlist stimuli
+.PHONY: all function function-methods test signoff clean trip-corners hold-high method FORCE
+
+all: rtl netlist stimuli method
 
 include rtl/rtl.mk
 
@@ -25,7 +27,7 @@ build/function/robust/stimulus.inc build/function/robust/expected.json &: santri
 	$(PYTHON) -m santrip.pattern build/function/robust --mode 1
 
 build/energy/stimulus.inc: santrip/pattern.py
-	$(PYTHON) -m santrip.pattern build/energy --variant energy
+	$(PYTHON) -m santrip.pattern build/energy --variant energy --pwl
 
 build/access/stimulus.inc: santrip/pattern.py
 	$(PYTHON) -m santrip.pattern build/access --variant access
@@ -33,9 +35,22 @@ build/access/stimulus.inc: santrip/pattern.py
 build/disturb/stimulus.inc: santrip/pattern.py
 	$(PYTHON) -m santrip.pattern build/disturb --variant disturb
 
+# Integration settings, rewritten only when METHOD picks other ones
+method: build/method.inc
+
+build/method.inc: FORCE
+	@test -f benches/method_$(METHOD).inc || { echo "METHOD must be tight or fast, not $(METHOD)" >&2; exit 1; }
+	@mkdir -p $(@D)
+	@cmp -s benches/method_$(METHOD).inc $@ || { cp benches/method_$(METHOD).inc $@; echo "whole-macro decks: $(METHOD) integration"; }
+
 # Whole-macro function bench at the typical corner
 function: all
 	signoff sim $(CONFIG) function_fast --corner tt
+
+# Both function benches at every corner with tight and with fast
+# integration, for comparison; outside CI
+function-methods: all
+	$(PYTHON) -m santrip.methods $(CONFIG) build/function_methods --jobs $(METHODS_JOBS)
 
 # Unit tests, then the whole sign-off
 test: all
@@ -51,5 +66,28 @@ trip-corners: all
 		signoff sim $(CONFIG) trip --corner $$corner --samples 0 --at vdd=1.0,1.32 || exit 1; \
 	done
 
+# Shortest bench of each block at the crossings of the ranges that no CI
+# corner covers, with a configuration of their own in build/crossings
+CROSSINGS_JOBS ?= 2
+
+.PHONY: crossings
+crossings: all
+	$(PYTHON) -m santrip.crossings --jobs $(CROSSINGS_JOBS)
+
 clean:
 	rm -rf build
+
+# Sense-amplifier charge per phase, one column at tt (outside CI)
+KIT_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+.PHONY: sa-charge
+sa-charge:
+	@mkdir -p build/sa_charge
+	@cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/sa_charge/
+	@{ echo "* Santrip sense-amplifier charge at tt, 1.2 V, 27 C"; \
+	  for part in "cornerMOSlv.lib mos_tt" "cornerMOShv.lib mos_tt" "cornerRES.lib res_typ" "cornerCAP.lib cap_typ" "cornerHBT.lib hbt_typ" "cornerDIO.lib dio_tt"; do \
+	    set -- $$part; echo ".lib $(KIT_MODELS)/$$1 $$2"; done; \
+	  echo ".include $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"; \
+	  echo ".option num_threads=1"; echo ".temp 27"; echo ".param vdd=1.2"; \
+	  sed 1d benches/sa_charge.sp; } > build/sa_charge/run.sp
+	cd build/sa_charge && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
+	@grep "_fc = " build/sa_charge/run.log

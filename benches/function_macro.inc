@@ -1,41 +1,24 @@
 * Santrip whole-macro function bench body
 .include ../cells/santrip.spice
 .include santrip_sequencer_cosim.spice
+.include $ROOT/build/method.inc
 
 * supplies
 VDD vdd 0 {vdd}
 VSA vddsa 0 {vdd}
 VSS vss 0 0
 
-* pins through kit buffers
-XPclk clk clk_s vdd vss sg13g2_buf_4
-XPrst_n rst_n rst_n_s vdd vss sg13g2_buf_4
-XPen en en_s vdd vss sg13g2_buf_4
-XPwe we we_s vdd vss sg13g2_buf_4
-XPmode mode mode_s vdd vss sg13g2_buf_4
-XPaddr0 addr0 addr0_s vdd vss sg13g2_buf_4
-XPaddr1 addr1 addr1_s vdd vss sg13g2_buf_4
-XPaddr2 addr2 addr2_s vdd vss sg13g2_buf_4
-XPaddr3 addr3 addr3_s vdd vss sg13g2_buf_4
-XPdin0 din0 din0_s vdd vss sg13g2_buf_4
-XPdin1 din1 din1_s vdd vss sg13g2_buf_4
-XPdin2 din2 din2_s vdd vss sg13g2_buf_4
-XPdin3 din3 din3_s vdd vss sg13g2_buf_4
-XPdin4 din4 din4_s vdd vss sg13g2_buf_4
-XPdin5 din5 din5_s vdd vss sg13g2_buf_4
-XPdin6 din6 din6_s vdd vss sg13g2_buf_4
-XPdin7 din7 din7_s vdd vss sg13g2_buf_4
-XPdin8 din8 din8_s vdd vss sg13g2_buf_4
-XPdin9 din9 din9_s vdd vss sg13g2_buf_4
-XPdin10 din10 din10_s vdd vss sg13g2_buf_4
-XPdin11 din11 din11_s vdd vss sg13g2_buf_4
-XPdin12 din12 din12_s vdd vss sg13g2_buf_4
-XPdin13 din13 din13_s vdd vss sg13g2_buf_4
-XPdin14 din14 din14_s vdd vss sg13g2_buf_4
-XPdin15 din15 din15_s vdd vss sg13g2_buf_4
+* analog copy of CLK for the checks
+* The checks time every read from the digital edge in the stimulus. This
+* copy only shows them that the clock ran, and lags that edge by the ramp
+* and the buffer.
+Aclk [d_clk] [clk_ramp] clock_ramp
+.model clock_ramp dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
++ input_load=2.1f t_rise=20p t_fall=20p
+XPclk clk clk_ramp vdd vss sg13g2_buf_1
 
 * sequencer and macro
-XSEQ clk rst_n en we mode addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 rwl_en wwl_en wdrv_en sa_en mode_q clk_c addr_q0 addr_q1 addr_q2 addr_q3 din_q0 din_q1 din_q2 din_q3 din_q4 din_q5 din_q6 din_q7 din_q8 din_q9 din_q10 din_q11 din_q12 din_q13 din_q14 din_q15 vdd vss santrip_sequencer_cosim
+XSEQ d_clk d_rst_n d_en d_we d_mode d_addr0 d_addr1 d_addr2 d_addr3 d_din0 d_din1 d_din2 d_din3 d_din4 d_din5 d_din6 d_din7 d_din8 d_din9 d_din10 d_din11 d_din12 d_din13 d_din14 d_din15 rwl_en wwl_en wdrv_en sa_en mode_q clk_c addr_q0 addr_q1 addr_q2 addr_q3 din_q0 din_q1 din_q2 din_q3 din_q4 din_q5 din_q6 din_q7 din_q8 din_q9 din_q10 din_q11 din_q12 din_q13 din_q14 din_q15 vdd vss santrip_sequencer_cosim
 XMAC clk_c sa_en mode_q wdrv_en rwl_en wwl_en addr_q0 addr_q1 addr_q2 addr_q3 din_q0 din_q1 din_q2 din_q3 din_q4 din_q5 din_q6 din_q7 din_q8 din_q9 din_q10 din_q11 din_q12 din_q13 din_q14 din_q15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd vddsa vss santrip
 
 * DOUT loads, a buffer input and 5 fF of wire each
@@ -72,8 +55,7 @@ XW14 dout14 vss cparasitic c=5f
 XL15 dout_l15 dout15 vdd vss sg13g2_buf_1
 XW15 dout15 vss cparasitic c=5f
 
-.option method=gear reltol=1e-3 klu
-.tran 0.1n {t_end} 0 0.2n
+.tran 0.1n {t_end} 0 {tmax}
 .save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 
 .control
@@ -81,4 +63,5 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata function.txt v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+rusage time totiter traniter tranpoints rejected
 .endc

@@ -26,9 +26,12 @@ xbwin win win_s vdd vss sg13g2_buf_4
 vrmp ramp 0 pwl(0 0 {tr2+t_start} 0 {tr2+t_start+50p} {i_fast} {tr2+high} {i_fast} {tr2+high+50p} 0 {tr4+t_start} 0 {tr4+t_start+50p} {i_robust})
 brmp xcol.rbl vss i=v(ramp)*(1-exp(-max(v(xcol.rbl),0)/0.1))
 
+* phase block, its read enable low
+xph clk win sa_en mode vss pre_n az az_n stepf stepr stepz reg open open_n park park_n vbn vbp rwl_go vddsa vss santrip_phase
+
 * column with every read wordline low, every cell holding 1
 xwr vss vss wbl wblb vdd vss santrip_write
-xcol vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wbl wblb clk win sa_en mode dout vdd vddsa vss santrip_column
+xcol vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wbl wblb pre_n az az_n stepf stepr stepz reg open open_n park park_n vbn vbp dout vdd vddsa vss santrip_column
 xload dout_l dout vdd vss sg13g2_buf_1
 xcwd dout vss cparasitic c=5f
 .ic v(xcol.xb0.q)={vdd} v(xcol.xb0.qb)=0 v(xcol.xb1.q)={vdd} v(xcol.xb1.qb)=0 v(xcol.xb2.q)={vdd} v(xcol.xb2.qb)=0 v(xcol.xb3.q)={vdd} v(xcol.xb3.qb)=0 v(xcol.xb4.q)={vdd} v(xcol.xb4.qb)=0 v(xcol.xb5.q)={vdd} v(xcol.xb5.qb)=0 v(xcol.xb6.q)={vdd} v(xcol.xb6.qb)=0 v(xcol.xb7.q)={vdd} v(xcol.xb7.qb)=0 v(xcol.xb8.q)={vdd} v(xcol.xb8.qb)=0 v(xcol.xb9.q)={vdd} v(xcol.xb9.qb)=0 v(xcol.xb10.q)={vdd} v(xcol.xb10.qb)=0 v(xcol.xb11.q)={vdd} v(xcol.xb11.qb)=0 v(xcol.xb12.q)={vdd} v(xcol.xb12.qb)=0 v(xcol.xb13.q)={vdd} v(xcol.xb13.qb)=0 v(xcol.xb14.q)={vdd} v(xcol.xb14.qb)=0 v(xcol.xb15.q)={vdd} v(xcol.xb15.qb)=0

@@ -21,15 +21,19 @@ xbwin win win_s vdd vss sg13g2_buf_4
 * slow bitline ramp
 irmp xcol.rbl vss {i_trip}
 
+* phase block, its read enable low
+xph clk win sa_en mode vss pre_n az az_n stepf stepr stepz reg open open_n park park_n vbn vbp rwl_go vddsa vss santrip_phase
+
 * column with every read wordline low, every cell holding 0
 xwr vss vss wbl wblb vdd vss santrip_write
-xcol vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wbl wblb clk win sa_en mode dout vdd vddsa vss santrip_column
+xcol vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wbl wblb pre_n az az_n stepf stepr stepz reg open open_n park park_n vbn vbp dout vdd vddsa vss santrip_column
 xload dout_l dout vdd vss sg13g2_buf_1
 xcwd dout vss cparasitic c=5f
 .ic v(xcol.xb0.q)=0 v(xcol.xb0.qb)={vdd} v(xcol.xb1.q)=0 v(xcol.xb1.qb)={vdd} v(xcol.xb2.q)=0 v(xcol.xb2.qb)={vdd} v(xcol.xb3.q)=0 v(xcol.xb3.qb)={vdd} v(xcol.xb4.q)=0 v(xcol.xb4.qb)={vdd} v(xcol.xb5.q)=0 v(xcol.xb5.qb)={vdd} v(xcol.xb6.q)=0 v(xcol.xb6.qb)={vdd} v(xcol.xb7.q)=0 v(xcol.xb7.qb)={vdd} v(xcol.xb8.q)=0 v(xcol.xb8.qb)={vdd} v(xcol.xb9.q)=0 v(xcol.xb9.qb)={vdd} v(xcol.xb10.q)=0 v(xcol.xb10.qb)={vdd} v(xcol.xb11.q)=0 v(xcol.xb11.qb)={vdd} v(xcol.xb12.q)=0 v(xcol.xb12.qb)={vdd} v(xcol.xb13.q)=0 v(xcol.xb13.qb)={vdd} v(xcol.xb14.q)=0 v(xcol.xb14.qb)={vdd} v(xcol.xb15.q)=0 v(xcol.xb15.qb)={vdd}
 
 * the robust cycle is left out of the mismatch samples, which end at t_end
-.option method=gear reltol=1e-4
+* KLU, because the default solver finds no operating point for some samples
+.option method=gear reltol=1e-4 klu
 .tran 20p {t_end}
 .save v(clk) v(xcol.rbl) v(xcol.xsa.a) v(xcol.xsa.y)
 

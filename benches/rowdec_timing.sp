@@ -1,6 +1,6 @@
 Santrip row decoder timing
 .include ../cells/santrip_rowdec.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4 klu
 
 * read wordline load: sixteen read ports and the wire

@@ -1,5 +1,6 @@
 Santrip trip point, column and sense amplifier
 .include ../cells/santrip_column.spice
+.include ../cells/santrip_phase.spice
 .include ../cells/santrip_write.spice
 
 * supplies and pins
@@ -19,15 +20,16 @@ xbwin win win_s vdd vss sg13g2_buf_4
 * slow bitline ramp, 0.5 uA into about 45 fF
 irmp xcol.rbl vss 0.5u
 
-* column with every read wordline low and the write drivers idle
+* phase block and column, every read wordline low and the write drivers idle
+xph clk win sa_en mode vss pre_n az az_n stepf stepr stepz reg open open_n park park_n vbn vbp rwl_go vddsa vss santrip_phase
 xwr vss vss wbl wblb vdd vss santrip_write
-xcol vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wbl wblb clk win sa_en mode dout vdd vddsa vss santrip_column
+xcol vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wbl wblb pre_n az az_n stepf stepr stepz reg open open_n park park_n vbn vbp dout vdd vddsa vss santrip_column
 xload dout_l dout vdd vss sg13g2_buf_1
-cwire dout vss 5f
+xcwire dout vss cparasitic c=5f
 
 .ic v(xcol.xb0.q)=0 v(xcol.xb0.qb)={vdd} v(xcol.xb1.q)=0 v(xcol.xb1.qb)={vdd} v(xcol.xb2.q)=0 v(xcol.xb2.qb)={vdd} v(xcol.xb3.q)=0 v(xcol.xb3.qb)={vdd} v(xcol.xb4.q)=0 v(xcol.xb4.qb)={vdd} v(xcol.xb5.q)=0 v(xcol.xb5.qb)={vdd} v(xcol.xb6.q)=0 v(xcol.xb6.qb)={vdd} v(xcol.xb7.q)=0 v(xcol.xb7.qb)={vdd} v(xcol.xb8.q)=0 v(xcol.xb8.qb)={vdd} v(xcol.xb9.q)=0 v(xcol.xb9.qb)={vdd} v(xcol.xb10.q)=0 v(xcol.xb10.qb)={vdd} v(xcol.xb11.q)=0 v(xcol.xb11.qb)={vdd} v(xcol.xb12.q)=0 v(xcol.xb12.qb)={vdd} v(xcol.xb13.q)=0 v(xcol.xb13.qb)={vdd} v(xcol.xb14.q)=0 v(xcol.xb14.qb)={vdd} v(xcol.xb15.q)=0 v(xcol.xb15.qb)={vdd}
-.option method=gear reltol=1e-4
-.tran 20p 100n
+.option method=gear reltol=1e-4 klu
+.tran 20p 100n 0 0.2n
 .save v(vdd) v(xcol.rbl) v(xcol.xsa.y) v(dout) v(clk)
 
 .control

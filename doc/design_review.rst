@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the circuits were built, and a second reading of the plan and the specification found four more cases. Each finding is listed with its severity, the fix and the test or run that covers it, with the result seen so far. Results come from the schematic unless said otherwise.
+The plan was reviewed before the circuits were built (DR-1 to DR-12), a second reading of the plan and the specification found four more cases, and the review of the first cut found DR-13 to DR-28. Each finding is listed with its severity, the fix and the test or run that covers it, with the result seen so far. Results come from the schematic unless said otherwise; no layout has been drawn, so none is extracted. A run named `signoff run` is the whole sign-off of signoff/santrip.toml in CI; `signoff sim BENCH --corner C` is that bench alone, run while working. Where a result belongs to the first cut (the design before the redesign of the sense amplifier and the shared phase block), it says so.
 
 Findings of the first review
 ----------------------------
@@ -18,63 +18,63 @@ Findings of the first review
    * - DR-1
      - Sense-amplifier nodes float toward a rail in standby, and a current-limited inverter slews too slowly to start up in 5 ns.
      - high
-     - Every node is parked at a rail in standby (a at VDD, b at VSS), a full-strength coarse reset starts each low phase, and the transmission-gate switches keep the thesis polarity.
-     - startup bench from the parked state and from the state a read of 0 leaves, at every corner: 4.85 ns at tt and 4.05 ns at sf, but 5.88 ns at ff, 8.86 ns at fs and no operating point at ss. Open, listed in signoff/pending.
+     - Every node is parked at a rail in standby and after each read (a at VSS, b at VDD). The redesign has one tail-limited bias state from the end of auto-zero through detection (DR-13).
+     - startup bench (benches/startup.sp) from standby and from the state a read of 0 leaves, at every corner: 5.55 ns at tt and 15.87 ns at ss (`signoff sim startup`); unmet, in signoff/pending with five attempts in doc/failures.md. The trip after a read of 0 and after a read of 1 in both modes is the trip_history bench (DR-18).
    * - DR-2
      - A fast read of 0 at ss slews X and Y through 2 uA limiters and misses 6 ns.
      - high
-     - The second stage runs at full strength outside fine auto-zero. The first stage keeps its limiter while sensing (see case 2 below), and its current grows with the input overdrive.
-     - access bench at every corner, 1.0 V, -40 and 125 C: 1.88 to 2.79 ns fast and 1.91 to 2.89 ns robust, worst at ss. The access deck saves X, Y and RBL; the limiter currents are not saved yet. The model's ramp deck times the sense amplifier alone from the bitline trip (0.52 to 0.74 ns).
+     - Stage devices sized for ss, tails mirrored from one reference; the access bench saves X, Y and RBL.
+     - access bench at ss, 1.0 V: 4.53 ns fast and 4.71 ns robust at -40 C, 4.47 and 4.63 ns at 125 C (`signoff sim access --corner ss`), against 6 ns. The model's ramp deck times the amplifier alone from the bitline trip to the DOUT driver: 0.52 to 0.53 ns at ss. The tail currents are not saved.
    * - DR-3
      - The falling edge after a read of 0 pushes current through the coupling capacitor and can flip the output before hold closes.
      - high
-     - The column derives precharge and auto-zero from the closed window through at least two gates, and regeneration stops two gates after the falling clock, before auto-zero closes.
-     - The function pattern reads 0 then 1 on every column in the march, and reads after a standby cycle. The gate-level pass and the pre_n sweep are not built yet (pending).
+     - The phase block orders the column from one reference: the window closes and park holds node a at VSS before precharge starts; the switches open before the step and the step before regeneration.
+     - The function pattern reads 0 then 1 on every column in the march and reads after a standby cycle, at every corner in both modes (`signoff run`). The gate-level pass and the pre_n sweep are not built yet (pending, dr3-gate-level).
    * - DR-4
      - ADDR and DIN move during the high phase and corrupt a write.
      - high
      - WE, ADDR and DIN go into rising-edge flip-flops; the write drivers hold data until the next rising edge.
-     - Every function bench moves ADDR and DIN 0.5 ns after each rising edge (d_cosim). The gate-level pass is not built yet (pending).
+     - Every function bench moves ADDR and DIN 0.5 ns after each rising edge (d_cosim). The gate-level pass is not built yet (pending, dr4-gate-level).
    * - DR-5
      - CLK held high lets leakage reach the trip and flip DOUT.
      - high
-     - The row decoder's self-timed read window drops RWL and closes the output latch.
-     - The make target that holds CLK high for 200 ns is not built yet (pending).
+     - The row decoder's self-timed read window closes the output latch, and the amplifier parks once the latch holds.
+     - The make target that holds CLK high for 200 ns is not built yet (pending, dr5-hold-high). No document claims the hold-high behaviour until it runs.
    * - DR-6
      - RST_N released in a high phase starts an access on an amplifier that was never auto-zeroed.
      - medium
      - RST_N clears every register asynchronously and EN is sampled at the falling edge.
-     - Every function bench releases RST_N 2 ns into a high phase with a write pending, and passes. The Icarus reset test releases RST_N in each clock phase with X on every pin and finds no unknown output.
+     - Every function bench releases RST_N 2 ns into a high phase with a write pending. The Icarus reset test (sequencer_reset) releases RST_N in each clock phase with X on every pin and finds no unknown output.
    * - DR-7
      - MODE sampled at the rising edge races the trip step.
      - medium
      - EN and MODE go into falling-edge flip-flops.
-     - The self-checking sequencer bench moves MODE and EN in every position relative to both edges and finds no failure; the planted fault that samples them at the rising edge fails it. The whole-macro function bench alternating MODE word by word is not built yet (pending).
+     - The self-checking sequencer bench moves MODE and EN in every position relative to both edges and finds no failure; the planted fault mode_on_rising_edge fails it. The whole-macro function bench alternating MODE word by word is not built yet (pending, dr7-alternate).
    * - DR-8
      - A fast trip at a 90 mV floor gives a high error rate under the 60 mV stretch disturbance, and the trip grows with VDD.
      - medium
-     - Windows at 1.0 V of 125 to 170 mV fast and 210 to 350 mV robust.
-     - ``make trip-corners``: fast 131 to 162 mV and robust 210 to 247 mV at 1.0 V over the five corners. The model bench carries the leakage (at most 3.1 mV) and measured charge-sharing (8 to 15.6 mV) terms and predicts a fast-mode error rate below 1e-247 under 60 mV at every corner. The disturb case at the falling edge on a freshly written cell is not built yet.
+     - Windows at 1.0 V of 125 to 170 mV fast and 202 mV and up robust; the model carries leakage and charge-sharing terms.
+     - trip bench without mismatch at 1.0 V at every corner (trip_robust_floor in `signoff run`); `make trip-corners` at 1.0 and 1.32 V (README). The model prints the error rate under 60 mV at every corner and temperature. The disturb case at the falling edge on a freshly written cell is not built yet (pending, dr8-written-cell).
    * - DR-9
      - Read energy of the sequencer, DOUT and ungated stages exceeds its budget.
      - medium
-     - DIN bank clock-gated, output stage cut off while auto-zero runs, limited fine bias.
-     - energy bench with separate supplies: sequencer 0.38 pJ, sense amplifiers 4.23 pJ, rest 0.99 pJ, total 5.60 pJ against 4 pJ. Open, listed in signoff/pending.
+     - DIN bank clock-gated, output stage cut off while auto-zero runs, tails of 2.5 uA, no bias outside reset and detection.
+     - energy bench with separate supplies for the sequencer, the sense amplifiers with the phase block, and the rest (README for the figures of the last run).
    * - DR-10
      - Whole-macro transients are too slow for CI.
      - high
-     - Whole macro only for function, energy and standby; KLU, reltol=1e-3, TMAX 0.2 ns; critical-path deck for access and disturb.
-     - A 4-cycle whole-macro transient at ss took 123 s of CPU. The function pattern was cut from 102 to 70 cycles by the march. Whole-run times are in the README.
+     - Whole macro only for function, energy and standby; KLU, reltol=1e-3 and TMAX 0.2 ns in the whole-macro decks; critical-path deck for access and disturb. Two decks do not keep reltol=1e-3: the energy deck runs at reltol=1e-4, because at 1e-3 the gate-level sequencer stopped with "timestep too small" (doc/failures.md), and the trip and trip-history decks run at 1e-4 for the millivolt figures they print.
+     - A 4-cycle whole-macro transient at ss took 123 s of CPU (first cut). Every bench's CPU time and the whole run's are in the README.
    * - DR-11
      - A falling neighbour RBL couples into a victim RBL.
      - medium
      - RBL runs between static tracks in the drawn column.
-     - Needs the drawn column, not built yet (pending).
+     - Needs the drawn column, not built yet (pending, dr11-extraction).
    * - DR-12
      - d_cosim shows no gate delay in the sequencer.
      - medium
-     - d_cosim's output delay is set from the slow Liberty (0.6 ns), checked against the gate-level netlist (0.53 ns at ss, 1.0 V, -40 C).
-     - The sequencer smoke test compares both. The OpenROAD flow of the sequencer closes with 3.56 ns of setup and 0.094 ns of hold slack at the slow and fast corners with a 5% derate. The CLK-to-RWL comparison with the access bench is not built yet (pending).
+     - d_cosim's output delay (0.445 ns) plus a kit buf_1 on each output, set from the slow Liberty with 15% for 1.0 V, 0.60 ns in all (benches/santrip_sequencer_cosim.spice).
+     - The sequencer smoke tests run both the d_cosim wrapper and the gate-level netlist and check their levels. The OpenROAD flow of the sequencer closes setup and hold at its slow and fast corners with a 5% derate. The gate-level CLK-to-RWL delay against the access bench is not built yet (pending, dr12-clk-to-rwl).
 
 Cases of the second reading
 ---------------------------
@@ -90,16 +90,109 @@ Cases of the second reading
    * - 1
      - A checkerboard cannot see a row decoder that aliases addresses of equal parity.
      - high
-     - The function pattern writes the checkerboard, then marches up the addresses reading each word before writing its inverse, then reads the inverse. Equal-parity aliasing fails the march reads and unequal-parity aliasing fails the first reads. tests/test_function.py plants a decoder that ignores ADDR[3] and sees 128 errors.
+     - The function pattern writes the checkerboard, then marches up the addresses reading each word before writing its inverse, then reads the inverse. tests/test_function.py plants a decoder that ignores ADDR[3] and sees 128 errors.
    * - 2
      - Auto-zero stores the trip of a limited inverter but sensing uses the unlimited one.
      - high
-     - The first stage keeps its limiter through the whole access and is bypassed only in the coarse reset, so the bias it settled at is the one it senses with. Trip sigma is 1.15 mV (fast) and 1.37 mV (robust) at tt and 2.97 mV and 4.84 mV at ss, 1.0 V, -40 C. A copy whose first stage runs at full strength while sensing, as the case describes, gave 2.40 mV and 2.51 mV at tt, so the effect is real but smaller than the case estimates here.
+     - The redesign has one bias state from the end of auto-zero through detection in both stages (DR-13, DR-19). Trip spread: trip_sigma_fast and trip_sigma_robust, 30 fixed-seed samples at tt and ss (`signoff run`, README).
    * - 3
      - Robust mode can pass with little margin for trip spread, and the step size is printed but not bounded.
      - medium
-     - Two rows of the project's own configuration: trip_robust_floor, the nominal robust trip at 1.0 V at every corner, at least 202 mV (120 + 10 + 15 mV plus 4.75 times the 12 mV limit), and disturb_step, the coupled step at least 120 mV. The robust trip is 210 to 247 mV, and the step 199 to 269 mV.
+     - Rows of the project's own configuration: trip_robust_floor (at least 202 mV at 1.0 V at every corner), disturb_step (at least 120 mV) and disturb_judged (at least 3 reads judged).
    * - 4
      - A read window up to a third of the leakage time allows several times the 10 mV leakage term.
      - medium
-     - The disturb bench now stores zeros in the 15 other words and ends with a read of ones without a step. It prints the bitline's droop below its precharge level when the window closes, and the project's row window_leakage bounds it at 10 mV. It is 0 mV at every corner, because the trip step lifts the floating bitline above its precharge level by more than the leakage takes off within the window.
+     - The disturb bench stores zeros in the 15 other words and reads ones; window_leakage bounds the bitline's droop from its level after the trip step to the window close at 10 mV. It reads 55.8 mV at fs and 31.0 mV at ss, most of it the first stage's kickback rather than leakage (doc/failures.md); unmet, in signoff/pending.
+
+Findings of the review of the first cut
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 27 27
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - DR-13
+     - Auto-zero at ss does not settle, coarse and fine trips differ, start-up misses 5 ns.
+     - high
+     - One tail-limited bias state from the end of auto-zero through detection (cells/santrip_sense.spice), tails mirrored from one reference in the shared phase block.
+     - startup bench at every corner from standby and from a read of 0: unmet at ss (15.87 ns), in signoff/pending. trip_history bench (50 MHz, a read of 0 then of 1 and the reverse, then a stretched high phase with the slow ramp): shift 0.005 mV at fs (`signoff sim trip_history --corner fs`); every corner in `signoff run` against the project's row trip_history_shift (at most 1 mV).
+   * - DR-14
+     - Read energy 5.60 pJ at tt, 4.23 pJ in the sense amplifiers.
+     - high
+     - No bias outside reset and detection, park once the latch holds, phase logic shared by the 16 columns.
+     - Per-phase charge of one column before and after, in doc/failures.md (241 fC against 144 fC, benches/sa_charge.sp, `make sa-charge`). energy bench at tt: README.
+   * - DR-15
+     - The disturb bench's steps sit at fixed times.
+     - high
+     - One step a read, its falling edge at 0.1, 0.5 and 0.9 of the armed window measured in the read before, held 2 ns or until the window closes; 3.9 fF of coupling.
+     - disturb_judged (own row, at least 3) and disturb_step (at least 120 mV): 3 judged and 126 mV at fs, 3 and 135 mV at ss (`signoff sim disturb`). The planted fault robust_step_on_vss must fail trip_robust_floor in `signoff run`.
+   * - DR-16
+     - window_leakage reads 0 because its reference is taken before the trip step.
+     - medium
+     - Reference at the bitline's highest level after auto-zero release, with zeros in the 15 other cells.
+     - tests/test_disturb.py measures droops of known size on synthetic traces. The row is unmet (DR-16 and case 4 above).
+   * - DR-17
+     - The order at the rising edge rests on gate counts.
+     - medium
+     - The read wordline's enable is rwl_en AND az_n inside the phase block (rwl_go), so RWL waits for the auto-zero release line that reaches the columns.
+     - The access bench prints both margins and the project's rows rwl_after_release and rwl_after_precharge hold them above 0: 1.16 and 1.02 ns at fs, -40 C (`signoff sim access --corner fs`), 0.55 to 1.48 ns at the crossings (doc/crossings.md).
+   * - DR-18
+     - The trip bench misses the history term.
+     - medium
+     - Trip at 50 MHz after a 0 and after a 1, in a deck of its own without mismatch samples.
+     - As DR-13. At the crossing ff, 1.32 V, 125 C with wcs passives the shift is 1.19 mV against 1 mV (doc/crossings.md); listed in signoff/pending.
+   * - DR-19
+     - The second stage is auto-zeroed through its limiter and senses at full strength.
+     - low
+     - Both stages take their tails from the same reference and keep them through auto-zero and detection, so each stage has one bias state.
+     - With one state there is no second DC trip to compare, and the DC run of each stage was not made.
+   * - DR-20
+     - The function result tips with the integrator at fs in robust mode.
+     - high
+     - The redesign of DR-13; the fast settings keep gear.
+     - At tt, function_fast gave 0 errors with trap, TMAX 1 ns and xtrtol 7 in 15.7 CPU minutes; at fs the same settings stopped with "timestep too small" (doc/failures.md), so the fast settings are now gear with TMAX 1 ns and xtrtol 7. Results of both settings in the README.
+   * - DR-21
+     - The whole sign-off took 589 CPU minutes.
+     - high
+     - Shared phase block, digital pins into d_cosim, faster integration in the whole-macro decks.
+     - CPU and wall time of the clean-clone `.ci/run` in the README.
+   * - DR-22
+     - A fresh machine lacks pytest, pip refuses the system Python, a bench names a fixed kit path, make test starts 10 jobs.
+     - medium
+     - .ci/run installs the Debian and Python packages (pip with --break-system-packages) and stops with a message for each tool it cannot install; the README's first commands do the same; the row-decoder bench names $PDK_ROOT; make test takes its job count from nproc.
+     - A clean-clone `.ci/run` with an empty HOME (README).
+   * - DR-23
+     - The CPU table was not measured.
+     - high
+     - Digital pins and xtrtol=7 in the access, disturb and model decks, the trip history in its own deck.
+     - Each bench's CPU time from the clean-clone `.ci/run` in the README.
+   * - DR-24
+     - One bias state cannot reach 4 ns at ss with the first cut's stages.
+     - high
+     - First stage 4 um PMOS over 2 um NMOS with a one-sided NMOS tail, second stage with a one-sided PMOS tail, both mirrored from a 6 uA reference with a wake-up pulse.
+     - startup at ss is 15.87 ns, unmet (DR-13). energy at tt: README.
+   * - DR-25
+     - Three whole steps cannot fit in the read window at fs.
+     - medium
+     - One step a read, placed at a share of the armed window (DR-15).
+     - disturb_judged, as DR-15.
+   * - DR-26
+     - The trip deck's ramp at 50 MHz never reaches the trip.
+     - medium
+     - 50 MHz cycles for the history, then a stretched 25 ns high phase with the slow ramp.
+     - trip_history at every corner in `signoff run`.
+   * - DR-27
+     - CI would run at faster settings checked only at tt and ss.
+     - medium
+     - `make function-methods` runs both function benches at every corner, fs first, with the tight and the fast settings; every whole-macro run prints "method: ..." in its log.
+     - The whole sweep was not run; the runs that were made are in the README.
+   * - DR-28
+     - The first cut's step capacitors cannot be drawn.
+     - high
+     - Every MIM is a 2 um by 2 um unit: five in parallel for the coupling capacitor, one for C2, and the fast and robust steps each a series pair with its middle reset.
+     - LVS of the drawn column and the trip bench on the extracted column need the layout (pending, column-layout).

@@ -81,13 +81,14 @@ def load_expected(path):
 
 
 def _clock_edge(time, clock, threshold, expected_ns, direction, read):
+    # Confirm the edge on the analog copy of CLK, and return the stimulus edge time
     expected = expected_ns * NS
     found = waves.crossing(time, clock, threshold, direction, after=expected - EDGE_TOLERANCE)
     if found is None or abs(found - expected) > EDGE_TOLERANCE:
         where = "none" if found is None else f"{found / NS:.3f} ns"
         raise FunctionError(
             f"read of cycle {read.get('cycle', '?')}: CLK {direction} expected at {expected_ns:g} ns, found {where}")
-    return found
+    return expected
 
 
 def _sample(time, traces, when, threshold, read):
@@ -106,7 +107,8 @@ def check(run_dir, expected_path, vdd):
     """Compare every read of a function run with its expected word.
 
     DOUT is sampled at the falling edge of the read cycle and 0.2 ns before
-    the next rising edge, both edges taken from the CLK trace.
+    the next rising edge. Both are the digital edge times of the stimulus,
+    which the CLK trace must show within 0.3 ns.
     """
     reads = load_expected(expected_path)
     names = ["time", "clk"] + [f"dout{bit}" for bit in range(BITS)]

@@ -75,6 +75,16 @@ def access_time(t_wl, c_rbl_cc, v_trip, i_read, i_leak, t_sa, t_out):
     return t_wl + c_rbl_cc * v_trip / (i_read - i_leak) + t_sa + t_out
 
 
+def access_time_one(t_open, t_clock, t_high, t_out):
+    """t_access,1 = max(t_open, t_clock + t_high) + t_out
+
+    A read of 1 leaves the bitline up, so DOUT follows whichever comes last:
+    the output stage opening, or the amplifier's output y rising after the
+    trip step (t_high after the column clock, which lags CLK by t_clock).
+    """
+    return max(t_open, t_clock + t_high) + t_out
+
+
 def error_rate(v_trip, v_dist, v_leak, v_share, sigma_trip, sigma_noise):
     """P_error = Q((V_trip - V_dist - V_leak - V_share) / sqrt(sigma_trip^2 + sigma_noise^2))"""
     sigma = math.sqrt(sigma_trip ** 2 + sigma_noise ** 2)
@@ -161,6 +171,7 @@ class TripPoint:
     v_trip: float
     rise: float
     fire: float
+    y_high: float
 
 
 def trip_points(traces, vdd, count):
@@ -177,7 +188,13 @@ def trip_points(traces, vdd, count):
         v_trip = v_pre - waves.value_at(traces.time, traces["xcol.rbl"], fire)
         if not 0 < v_trip < vdd:
             raise ModelError(f"{traces.path}: trip of {v_trip * 1e3:.1f} mV at {rise / NS:.3f} ns is not inside the supply")
-        found.append(TripPoint(v_pre, v_trip, rise, fire))
+        # y rises after the trip step, as in a read of 1; 0 if it is high already
+        if waves.value_at(traces.time, traces["xcol.xsa.y"], rise) > vdd / 2:
+            y_high = 0.0
+        else:
+            y_high = _crossing(traces, "xcol.xsa.y", vdd / 2, "rise", rise, fire,
+                               f"{traces.path}, cycle at {rise / NS:.3f} ns") - rise
+        found.append(TripPoint(v_pre, v_trip, rise, fire, y_high))
     return found
 
 
@@ -258,6 +275,8 @@ class AccessPath:
     transistor: dict
     read_zero: dict
     t_wl: dict
+    t_open: dict
+    t_clock: dict
     wordline_offset: float
     window: float
     wordline_high: float
@@ -269,12 +288,15 @@ def access_path(traces, reads, vdd):
         times = access_times(traces.time, traces["clk"], traces["dout"], reads, vdd)
     except FunctionError as error:
         raise ModelError(f"{traces.path}: {error}") from None
-    transistor, read_zero, t_wl = {}, {}, {}
+    transistor, read_zero, t_wl, t_open, t_clock = {}, {}, {}, {}, {}
     offsets, windows, highs = [], [], []
     for read, (mode_index, seconds) in zip(reads[1:], times):
         mode = MODES[mode_index]
         what = f"{traces.path}, read of cycle {read.get('cycle', '?')}"
-        clock = _crossing(traces, "clk", vdd / 2, "rise", read["rise_ns"] * NS - 0.3 * NS, read["fall_ns"] * NS, what)
+        # Time the wordline from the digital CLK edge, as the access time is,
+        # and use the analog copy only to find the column clock after it
+        start = read["rise_ns"] * NS
+        clock = _crossing(traces, "clk", vdd / 2, "rise", start - 0.3 * NS, read["fall_ns"] * NS, what)
         end = read["next_rise_ns"] * NS
         column_clock = _crossing(traces, "clk_b", vdd / 2, "rise", clock, end, what)
         wordline = f"rwl{read['address']}"
@@ -286,11 +308,16 @@ def access_path(traces, reads, vdd):
         highs.append(fall - rise)
         if not read["word_value"] & 1:
             read_zero[mode] = max(read_zero.get(mode, 0.0), seconds)
-            t_wl[mode] = max(t_wl.get(mode, 0.0), rise - clock)
-    missing = [mode for mode in MODES if mode not in t_wl]
+            t_wl[mode] = max(t_wl.get(mode, 0.0), rise - start)
+        else:
+            # A read of 1 leaves y high, so DOUT follows the output stage's opening
+            opened = _crossing(traces, "open", vdd / 2, "rise", start, end, what)
+            t_open[mode] = max(t_open.get(mode, 0.0), opened - start)
+            t_clock[mode] = max(t_clock.get(mode, 0.0), column_clock - start)
+    missing = [mode for mode in MODES if mode not in t_wl or mode not in t_open]
     if missing:
-        raise ModelError(f"{traces.path}: no timed read of 0 in mode {', '.join(missing)}")
-    return AccessPath(transistor, read_zero, t_wl, float(np.mean(offsets)), max(windows), max(highs))
+        raise ModelError(f"{traces.path}: no timed read of 0 and of 1 in mode {', '.join(missing)}")
+    return AccessPath(transistor, read_zero, t_wl, t_open, t_clock, float(np.mean(offsets)), max(windows), max(highs))
 
 
 def read_spectrum(path):
@@ -386,9 +413,9 @@ def access_deck(root, netlist_text):
         else:
             body.append(line)
             if line.startswith(".save"):
-                body.append(".save v(clk_b) v(rwl0) v(rwl1)")
+                body.append(".save v(clk_b) v(rwl0) v(rwl1) v(open)")
             if line.startswith("wrdata access.txt"):
-                body.append("wrdata {{output}} v(clk) v(dout) v(clk_b) v(rwl0) v(rwl1) v(xcol.rbl)")
+                body.append("wrdata {{output}} v(clk) v(dout) v(clk_b) v(rwl0) v(rwl1) v(xcol.rbl) v(open)")
     text = "\n".join(body)
     if "{{output}}" not in text or "critical_path" in text or "$ROOT" in text:
         raise ModelError("benches/access.sp no longer has the shape the model copies")
@@ -496,7 +523,8 @@ def run_model(setup):
     v_trip = {mode: trip[mode].v_trip for mode in MODES}
     clock_delay = trip["fast"].rise - FIRST_EDGE
     print(f"model: V_pre {trip['fast'].v_pre:.4f} V, V_trip fast {v_trip['fast'] * 1e3:.1f} mV, "
-          f"robust {v_trip['robust'] * 1e3:.1f} mV")
+          f"robust {v_trip['robust'] * 1e3:.1f} mV; y high {trip['fast'].y_high / NS:.3f} ns (fast) and "
+          f"{trip['robust'].y_high / NS:.3f} ns (robust) after the column clock")
 
     # Transistor-level access path
     stimulus = ROOT / "build" / "access" / "stimulus.inc"
@@ -514,11 +542,12 @@ def run_model(setup):
         raise ModelError(str(error)) from None
     access_traces = read_traces(
         simulate(setup, "access", access_deck(ROOT, netlist_text), header=nominal, minutes=ACCESS_MINUTES),
-        ["time", "clk", "dout", "clk_b", "rwl0", "rwl1", "xcol.rbl"])
+        ["time", "clk", "dout", "clk_b", "rwl0", "rwl1", "xcol.rbl", "open"])
     path = access_path(access_traces, reads, vdd)
     for mode in MODES:
         print(f"model: transistor {mode} {path.transistor[mode] / NS:.3f} ns, read of 0 {path.read_zero[mode] / NS:.3f} ns, "
-              f"t_wl {path.t_wl[mode] / NS:.3f} ns (CLK at the pin to RWL at 50%)")
+              f"t_wl {path.t_wl[mode] / NS:.3f} ns (CLK at the pin to RWL at 50%), "
+              f"t_open {path.t_open[mode] / NS:.3f} ns (CLK at the pin to the output stage opening in reads of 1)")
     print(f"model: column clock to RWL {path.wordline_offset / NS:.3f} ns, read window {path.window / NS:.3f} ns")
 
     # Cell currents, leakage and charge sharing
@@ -552,18 +581,23 @@ def run_model(setup):
     for mode in MODES:
         print(f"model: {mode} t_sa {ramp[mode].t_sa / NS:.3f} ns, t_out {ramp[mode].t_out / NS:.3f} ns")
 
-    # Model access time
-    model = {mode: access_time(path.t_wl[mode], capacitance[mode], v_trip[mode], currents.read[mode],
-                               currents.leak, ramp[mode].t_sa, ramp[mode].t_out) for mode in MODES}
+    # Model access time, the slower of a read of 0 and a read of 1
+    model = {}
+    for mode in MODES:
+        zero = access_time(path.t_wl[mode], capacitance[mode], v_trip[mode], currents.read[mode],
+                           currents.leak, ramp[mode].t_sa, ramp[mode].t_out)
+        one = access_time_one(path.t_open[mode], path.t_clock[mode], trip[mode].y_high, ramp[mode].t_out)
+        model[mode] = max(zero, one)
+        print(f"model: {mode} read of 0 {zero / NS:.3f} ns, read of 1 {one / NS:.3f} ns")
     error_pct, worst = access_error_pct(model, path.transistor)
 
-    # Noise estimate from .noise in fine auto-zero
+    # Noise estimate from .noise in auto-zero
     noise_path = simulate(setup, "noise", templates["noise"], header=nominal)
     check_bias((setup.folder / "noise.log").read_text(), vdd)
     frequency, density = read_spectrum(noise_path)
     decision = path.wordline_offset + capacitance["fast"] * v_trip["fast"] / ramp_current["fast"]
     sigma_noise = sampled_noise(frequency, density, decision) / coupling["fast"]
-    print(f"model: sigma_noise {sigma_noise * 1e3:.3f} mV, an estimate from .noise at node a in fine auto-zero, "
+    print(f"model: sigma_noise {sigma_noise * 1e3:.3f} mV, an estimate from .noise at node a in auto-zero, "
           f"weighted for a decision {decision / NS:.3f} ns after release")
 
     # Trip spread from fixed seeds

@@ -15,20 +15,35 @@ LOOPS = {
     "second stage": {"node": "y", "switches": ("XS2N", "XS2P")},
 }
 
-# Auto-zero in fine settling: switches closed, limiters in, output stage off
-BIAS = {"az": "vdd", "az_n": "0", "coarse": "0", "coarse_n": "vdd", "fine": "vdd", "fine_n": "0",
-        "stepf": "0", "stepr": "0", "reg": "0", "open": "0", "open_n": "vdd", "park": "0", "park_n": "vdd"}
+# MODE pin level of the phase block in each mode
+MODES = {"fast": "vss", "robust": "vddsa"}
+
+# Phase block pins in the low phase with the macro enabled
+PINS = {"clk": "vss", "win": "vss", "sa_en": "vddsa", "rwl_en": "vss"}
+
+# Lines the phase block must drive in auto-zero, as shares of the supply:
+# switches closed, trip steps low, pair middles held, no regeneration,
+# output stage off and nothing parked
+BIAS = {"az": 1, "az_n": 0, "stepf": 0, "stepr": 0, "stepz": 1, "reg": 0,
+        "open": 0, "open_n": 1, "park": 0, "park_n": 1}
+REFERENCES = ("vbn", "vbp")
+# Share of the supply within which a line counts as at its rail, and which
+# a reference or a self-biased node must keep from either rail
+RAIL_SHARE = 0.1
+
+OTHER_COLUMNS = 15
+SENSE_INSTANCE = "XSA"
 
 
 class StabilityError(RuntimeError):
     """A loop that cannot be measured."""
 
 
-def sense_subcircuit(netlist_text):
-    """Return (port list, body lines) of santrip_sense in a netlist."""
-    match = re.search(r"(?ims)^\.subckt\s+santrip_sense\s+([^\n]*)\n(.*?)^\.ends", netlist_text)
+def subcircuit(netlist_text, name):
+    """Return (port list, body lines) of one subcircuit of a netlist."""
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s+([^\n]*)\n(.*?)^\.ends", netlist_text)
     if not match:
-        raise StabilityError("the netlist holds no subcircuit santrip_sense")
+        raise StabilityError(f"the netlist holds no subcircuit {name}")
     return match[1].split(), match[2].strip().split("\n")
 
 
@@ -48,6 +63,126 @@ def broken_copy(ports, body, name, loop):
         raise StabilityError(f"found {moved} of the switches {', '.join(switches)} on node {node}")
     lines += [f"VB {node} {node}_return dc 0 ac {{va}}", f"IB 0 {node} dc 0 ac {{ia}}"]
     return "\n".join([f".subckt {name} {' '.join(ports)} va=0 ia=0", *lines, f".ends {name}"])
+
+
+def column_copy(ports, body, name, sense):
+    """Return a copy of santrip_column whose sense amplifier is the broken copy `sense`."""
+    lines, found = [], 0
+    for line in body:
+        words = line.split()
+        if words and words[0].upper() == SENSE_INSTANCE:
+            if words[-1].lower() != "santrip_sense":
+                raise StabilityError(f"{SENSE_INSTANCE} of the column is a {words[-1]}, not a santrip_sense")
+            line = " ".join([*words[:-1], sense, "va={va}", "ia={ia}"])
+            found += 1
+        lines.append(line)
+    if found != 1:
+        raise StabilityError(f"the column holds {found} instances {SENSE_INSTANCE}, one expected")
+    return "\n".join([f".subckt {name} {' '.join(ports)} va=0 ia=0", *lines, f".ends {name}"])
+
+
+def tail_loads(sense_body, tag, count=OTHER_COLUMNS):
+    """Repeat the sense amplifier's tail devices on the reference lines of one copy, drains at their rail.
+
+    They stand for the tails of the other columns, which share the lines.
+    """
+    rails = {"vss": "vss", "vdd": "vddsa"}
+    lines = []
+    for line in sense_body:
+        words = line.split("$")[0].split()
+        if len(words) < 6 or words[2] not in REFERENCES:
+            continue
+        if words[3] not in rails or words[4] != words[3]:
+            raise StabilityError(f"tail {words[0]} has its source on {words[3]} and its body on {words[4]}")
+        rail = rails[words[3]]
+        lines += [f"{words[0]}_{tag}_{k} {rail} {tag}_{words[2]} {rail} {rail} {' '.join(words[5:])}" for k in range(count)]
+    gates = {line.split()[2] for line in lines}
+    if gates != {f"{tag}_{reference}" for reference in REFERENCES}:
+        raise StabilityError(f"the sense amplifier has tail gates on {sorted(gates) or 'neither reference'}, "
+                             f"both {' and '.join(REFERENCES)} expected")
+    return lines
+
+
+def connect(ports, fixed, tag):
+    """Nodes of an instance: fixed nodes by port name, every other port on a net of its own copy."""
+    return [fixed.get(port, f"{tag}_{port}") for port in ports]
+
+
+def deck(header, netlist, cells, loops=LOOPS, modes=MODES):
+    """Return the ngspice deck, the tag of each copy and the saved vectors.
+
+    Every broken loop is measured twice (voltage and current injection) in
+    each mode, each copy in a column of its own, biased by a phase block of
+    its own, so that no injection reaches another copy through shared lines.
+    """
+    sense_ports, sense_body = subcircuit(cells, "santrip_sense")
+    column_ports, column_body = subcircuit(cells, "santrip_column")
+    phase_ports, _ = subcircuit(cells, "santrip_phase")
+    write_ports, _ = subcircuit(cells, "santrip_write")
+
+    # Every column control must come from the phase block
+    column_fixed = {port: "vss" for port in column_ports if re.fullmatch(r"[rw]wl\d+", port)}
+    column_fixed.update(vdd="vdd", vddsa="vddsa", vss="vss")
+    own = {"wbl", "wblb", "dout"}
+    unmatched = [port for port in column_ports if port not in column_fixed and port not in own and port not in phase_ports]
+    if unmatched:
+        raise StabilityError(f"no phase block output drives the column port(s) {', '.join(unmatched)}")
+    missing = [port for port in [*PINS, "mode", *BIAS, *REFERENCES] if port not in phase_ports]
+    if missing:
+        raise StabilityError(f"the phase block has no port(s) {', '.join(missing)}")
+
+    lines = ["Santrip auto-zero loop gain", f".include {header}", f".include {netlist}",
+             "VDD vdd 0 {vdd}", "VSA vddsa 0 {vdd}", "VSS vss 0 0"]
+    saved, tags, nodesets = [], [], []
+    for index, loop in enumerate(loops.values()):
+        sense = f"santrip_sense_loop{index}"
+        column = f"santrip_column_loop{index}"
+        lines += [broken_copy(sense_ports, sense_body, sense, loop), column_copy(column_ports, column_body, column, sense)]
+        for mode, level in modes.items():
+            for kind, values in (("v", "va=1 ia=0"), ("i", "va=0 ia=1")):
+                tag = f"{kind}{index}{mode}"
+                tags.append(tag)
+                phase_fixed = {**PINS, "mode": level, "vdd": "vddsa", "vss": "vss"}
+                write_fixed = {"din": "vss", "wdrv_en": "vss", "vdd": "vdd", "vss": "vss"}
+                lines += [f"* {kind} injection, {mode} mode",
+                          f"XPH_{tag} {' '.join(connect(phase_ports, phase_fixed, tag))} santrip_phase",
+                          *tail_loads(sense_body, tag),
+                          f"XWR_{tag} {' '.join(connect(write_ports, write_fixed, tag))} santrip_write",
+                          f"XCOL_{tag} {' '.join(connect(column_ports, column_fixed, tag))} {column} {values}"]
+                nodesets += [f"v(xcol_{tag}.xb{cell}.q)=0 v(xcol_{tag}.xb{cell}.qb)={{vdd}}" for cell in range(16)]
+            node = loop["node"]
+            saved += [f"v(xcol_v{index}{mode}.xsa.{node})", f"v(xcol_v{index}{mode}.xsa.{node}_return)",
+                      f"v.xcol_i{index}{mode}.xsa.vb#branch"]
+
+    # Print the bias of every copy before the sweep
+    printed = [f"v({tag}_{line})" for tag in tags for line in [*BIAS, *REFERENCES]]
+    printed += [f"v(xcol_{tag}.xsa.{node})" for tag in tags for node in ("a", "b")]
+    # Use KLU, because the default solver takes ten times the iterations to this operating point
+    lines += [".nodeset " + " ".join(nodesets), ".option klu", ".ac dec 40 1e4 1e11", ".control", "op"]
+    lines += [f"print {' '.join(printed[start:start + 8])}" for start in range(0, len(printed), 8)]
+    lines += ["run", "set wr_singlescale", "set wr_vecnames", f"wrdata loop.txt {' '.join(saved)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", tags, saved
+
+
+def check_bias(log, tags, vdd):
+    """Confirm from the operating point in the log that every copy sits in auto-zero."""
+    found = {name.lower(): value for name, value in re.findall(r"(?m)^v\(([\w.]+)\)\s*=\s*(\S+)", log)}
+    for tag in tags:
+        for line, share in [*BIAS.items(), *((reference, None) for reference in REFERENCES),
+                            *((f"xsa.{node}", None) for node in ("a", "b"))]:
+            name = f"xcol_{tag}.{line}" if line.startswith("xsa.") else f"{tag}_{line}"
+            try:
+                level = float(found[name.lower()])
+            except (KeyError, ValueError):
+                raise StabilityError(f"the log holds no operating point of {name}") from None
+            if not math.isfinite(level):
+                raise StabilityError(f"{name} is {level} at the operating point")
+            if share is None:
+                if not RAIL_SHARE * vdd < level < (1 - RAIL_SHARE) * vdd:
+                    raise StabilityError(f"{name} sits at {level:.4f} V, within {RAIL_SHARE:.0%} of a rail, "
+                                         "so it is not biased")
+            elif abs(level - share * vdd) > RAIL_SHARE * vdd:
+                raise StabilityError(f"{name} sits at {level:.4f} V, not {'high' if share else 'low'} as auto-zero needs")
 
 
 def loop_gain(tv, ti):
@@ -71,62 +206,67 @@ def phase_margin(frequency, gain):
     return 180.0 + math.degrees(crossing), unity
 
 
-def deck(header, netlist, ports, body, loops):
-    """Return the ngspice deck: one voltage-injected and one current-injected copy of each broken loop."""
-    lines = ["Santrip auto-zero loop gain", f".include {header}", f".include {netlist}",
-             "VDD vdd 0 {vdd}", "VRBL rbl 0 {vdd}"]
-    for name, value in BIAS.items():
-        lines.append(f"V{name} {name} 0 {{{value}}}" if value == "vdd" else f"V{name} {name} 0 {value}")
-    saved = []
-    for index, (label, loop) in enumerate(loops.items()):
-        name = f"santrip_sense_loop{index}"
-        lines.append(broken_copy(ports, body, name, loop))
-        for kind, values in (("v", "va=1 ia=0"), ("i", "va=0 ia=1")):
-            instance = f"X{kind}{index}"
-            nodes = ["0" if node == "vss" else node if node in BIAS or node in ("rbl", "vdd") else f"{instance}_{node}"
-                     for node in ports]
-            lines.append(f"{instance} {' '.join(nodes)} {name} {values}")
-        node = loop["node"]
-        saved += [f"v(xv{index}.{node})", f"v(xv{index}.{node}_return)", f"v.xi{index}.vb#branch"]
-    lines += [".option method=gear", ".ac dec 40 1e4 1e11", ".control", "op", "run",
-              "set wr_singlescale", "set wr_vecnames", f"wrdata loop.txt {' '.join(saved)}", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+def margins(data, labels):
+    """Return {label: (dc gain, unity-gain frequency, phase margin)} from the columns of the loop-gain run.
 
+    Each loop has three complex columns after the frequency: the forward and
+    return voltages of its voltage-injected copy and the series-source current
+    of its current-injected copy.
+    """
+    if data.ndim != 2 or data.shape[1] != 1 + 6 * len(labels):
+        raise StabilityError(f"the loop-gain data has {data.shape[-1]} columns, {1 + 6 * len(labels)} expected")
+    frequency = data[:, 0]
+    found = {}
+    for index, label in enumerate(labels):
+        forward, returned, branch = (data[:, 1 + 2 * (3 * index + k)] + 1j * data[:, 2 + 2 * (3 * index + k)]
+                                     for k in range(3))
+        gain = loop_gain(-forward / returned, (1 - branch) / branch)
+        margin, unity = phase_margin(frequency, gain)
+        found[label] = (abs(gain[0]), unity, margin)
+    return found
+
+
+def least_margin(found):
+    """Return (label, phase margin) of the loop with the least margin."""
+    if not found:
+        raise StabilityError("no loop was measured")
+    label = min(found, key=lambda name: found[name][2])
+    return label, found[label][2]
 
 
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         print(f"stability: {missing} is not set", file=sys.stderr)
         return 1
+    except ValueError:
+        print(f"stability: SIGNOFF_VDD={os.environ['SIGNOFF_VDD']!r} is not a number", file=sys.stderr)
+        return 1
     try:
-        ports, body = sense_subcircuit(Path(netlist).read_text())
-        (folder / "loop.sp").write_text(deck(header, netlist, ports, body, LOOPS))
-        print("stability: running the loop-gain deck")
+        text, tags, saved = deck(header, netlist, Path(netlist).read_text())
+        (folder / "loop.sp").write_text(text)
+        print(f"stability: running the loop-gain deck, {len(tags)} broken copies", flush=True)
         done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-        (folder / "loop.log").write_text(done.stdout + done.stderr)
-        if done.returncode or re.search(r"(?m)^Error", done.stdout + done.stderr):
+        log = done.stdout + done.stderr
+        (folder / "loop.log").write_text(log)
+        if done.returncode or re.search(r"(?mi)^\s*error|timestep too small|simulation\(s\) aborted", log):
             raise StabilityError(f"ngspice failed; see {folder / 'loop.log'}")
+        check_bias(done.stdout, tags, vdd)
+        print("stability: every copy is in auto-zero, with both references inside the rails")
         data = np.loadtxt(folder / "loop.txt", skiprows=1, ndmin=2)
-        if data.shape[1] != 1 + 2 * 3 * len(LOOPS):
-            raise StabilityError(f"loop.txt has {data.shape[1]} columns")
-        frequency = data[:, 0]
-        worst = None
-        for index, label in enumerate(LOOPS):
-            columns = [data[:, 1 + 2 * (3 * index + k)] + 1j * data[:, 2 + 2 * (3 * index + k)] for k in range(3)]
-            forward, returned, branch = columns
-            gain = loop_gain(-forward / returned, (1 - branch) / branch)
-            margin, unity = phase_margin(frequency, gain)
-            print(f"stability: {label}, dc gain {abs(gain[0]):.1f}, unity gain at {unity / 1e6:.1f} MHz, "
-                  f"phase margin {margin:.1f} deg")
-            worst = margin if worst is None else min(worst, margin)
+        labels = [f"{label}, {mode} mode" for label in LOOPS for mode in MODES]
+        found = margins(data, labels)
+        for label, (gain, unity, margin) in found.items():
+            print(f"stability: {label}, dc gain {gain:.1f}, unity gain at {unity / 1e6:.1f} MHz, phase margin {margin:.1f} deg")
+        worst, margin = least_margin(found)
+        print(f"stability: least margin in the {worst}")
     except (OSError, ValueError, StabilityError, subprocess.TimeoutExpired) as error:
         print(f"stability: {error}", file=sys.stderr)
         return 1
-    print("stability: both modes bias the loops alike, since the trip steps stay low through auto-zero")
-    print(f"phase_margin_deg = {worst:.3f}")
+    print(f"phase_margin_deg = {margin:.3f}")
     return 0
 
 

@@ -221,6 +221,20 @@ def test_clock_edges_must_match_expected_file(run, shift, fails):
         assert errors_line(out) == 0
 
 
+@pytest.mark.parametrize("shift", [0.0, 0.2])
+def test_samples_sit_at_the_stimulus_edges_not_the_clock_copy(run, shift):
+    # Two bits are wrong from 0.28 to 0.1 ns before the next rising edge, so
+    # only a sample taken from the stimulus edge, not from a late clock, sees them
+    target = run.ops[60]
+
+    def macro(op):
+        if op.cycle != target.cycle:
+            return good_macro(op)
+        return [(ACCESS, op.word), (19.72, op.word ^ 0x0180), (19.9, op.word)]
+
+    assert errors_line(run(macro, clock_shift=shift)[1]) == 2
+
+
 @pytest.mark.parametrize("value", [None, "", "one", "nan", "-1.2"])
 def test_bad_supply_fails(run, monkeypatch, value):
     if value is None:

@@ -1,9 +1,11 @@
-"""Tests of the access, disturb and start-up measurements on synthetic traces."""
+"""Tests of the access and start-up measurements on synthetic traces."""
+
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from santrip import access, disturb, startup, waves
+from santrip import access, startup, waves
 from santrip.function import FunctionError
 
 NS = 1e-9
@@ -43,6 +45,22 @@ def test_access_times_follow_dout_edges():
     assert [seconds / NS for _, seconds in found] == pytest.approx([3.0, 2.5, 5.0], abs=0.02)
 
 
+@pytest.mark.parametrize("lag", [0.1, 0.25])
+def test_access_starts_at_the_digital_edge_not_the_clock_copy(lag):
+    clk = clock([10 + lag, 30 + lag, 50 + lag])
+    dout = ramp([(33.0 * NS, VDD), (54.0 * NS, 0.0)])
+    reads = [read(0, 10, 0), read(1, 30, 1), read(2, 50, 0)]
+    found = access.access_times(TIME, clk, dout, reads, VDD)
+    assert [seconds / NS for _, seconds in found] == pytest.approx([3.0, 4.0], abs=0.02)
+
+
+def test_access_clock_copy_too_late_fails():
+    clk = clock([10.4, 30.4])
+    dout = ramp([(33.0 * NS, VDD)])
+    with pytest.raises(FunctionError, match="no CLK rise near 30"):
+        access.access_times(TIME, clk, dout, [read(0, 10, 0), read(1, 30, 1)], VDD)
+
+
 def test_access_wrong_direction_fails():
     clk = clock([10, 30])
     dout = ramp([(12.0 * NS, VDD), (33.0 * NS, 0.0)])
@@ -50,63 +68,39 @@ def test_access_wrong_direction_fails():
         access.access_times(TIME, clk, dout, [read(0, 10, 0), read(1, 30, 1)], VDD)
 
 
+def test_edge_margins_from_release_and_precharge():
+    # az falls 0.6 ns and pre_n rises 0.4 ns after each edge, RWL at 0.9 ns
+    reads = [read(0, 10, 0), read(1, 30, 1)]
+    az = ramp([(10.6 * NS, 0.0), (20 * NS, VDD), (30.6 * NS, 0.0), (40 * NS, VDD)], start=VDD)
+    pre_n = ramp([(10.4 * NS, VDD), (20 * NS, 0.0), (30.4 * NS, VDD), (40 * NS, 0.0)])
+    rwl0 = ramp([(10.9 * NS, VDD), (18 * NS, 0.0)])
+    rwl1 = ramp([(30.9 * NS, VDD), (38 * NS, 0.0)])
+    found = access.edge_margins(TIME, az, pre_n, [rwl0, rwl1], reads, VDD)
+    assert [release / NS for release, _ in found] == pytest.approx([0.3, 0.3], abs=0.02)
+    assert [precharge / NS for _, precharge in found] == pytest.approx([0.5, 0.5], abs=0.02)
+
+
+def test_edge_margins_negative_when_rwl_leads():
+    reads = [read(0, 10, 0)]
+    az = ramp([(10.6 * NS, 0.0)], start=VDD)
+    pre_n = ramp([(10.4 * NS, VDD)])
+    rwl0 = ramp([(10.5 * NS, VDD)])
+    [(release, precharge)] = access.edge_margins(TIME, az, pre_n, [rwl0, ramp([])], reads, VDD)
+    assert release / NS == pytest.approx(-0.1, abs=0.02)
+    assert precharge / NS == pytest.approx(0.1, abs=0.02)
+
+
+def test_edge_margins_without_wordline_fail():
+    reads = [read(0, 10, 0)]
+    with pytest.raises(FunctionError, match="no read wordline"):
+        access.edge_margins(TIME, ramp([], start=VDD), ramp([]), [ramp([]), ramp([])], reads, VDD)
+
+
 def test_access_missing_clock_edge_fails():
     clk = clock([10])
     dout = ramp([(33.0 * NS, VDD)])
     with pytest.raises(FunctionError, match="no CLK rise"):
         access.access_times(TIME, clk, dout, [read(0, 10, 0), read(1, 30, 1)], VDD)
-
-
-# Disturb
-
-def bitline(steps, size, leak_at=None, leak=0.0):
-    rbl = np.full(TIME.shape, VDD)
-    for start in steps:
-        rbl -= size * ((TIME >= start * NS) & (TIME < (start + 2) * NS))
-    if leak_at is not None:
-        rbl -= leak * np.clip((TIME - leak_at * NS) / (5 * NS), 0, 1) * (TIME < (leak_at + 8) * NS)
-    return rbl
-
-
-def window(opens):
-    edges = []
-    for start in opens:
-        edges += [(start * NS, VDD), ((start + 5) * NS, 0.0)]
-    return ramp(edges)
-
-
-def test_disturb_counts_the_smallest_step_and_the_droop():
-    clk = clock([10, 30, 50, 70, 90])
-    dout = np.full(TIME.shape, VDD)
-    reads = [read(k, 10 + 20 * k, 0xFFFF, 1) for k in range(4)]
-    rbl = np.minimum(bitline([12, 34], 0.15), bitline([], 0, leak_at=71.5, leak=0.004))
-    rbl = np.minimum(rbl, bitline([56], 0.13))
-    flips, step, droop = disturb.disturb(TIME, clk, dout, rbl, window([11.5, 31.5, 51.5, 71.5]), reads,
-                                         [12 * NS, 34 * NS, 56 * NS], VDD)
-    assert flips == 0
-    assert step == pytest.approx(0.13, abs=1e-3)
-    assert droop == pytest.approx(0.004, abs=2e-4)
-
-
-def test_disturb_counts_each_flipped_read_once():
-    clk = clock([10, 30, 50, 70, 90])
-    dout = ramp([(35.0 * NS, 0.0), (48.0 * NS, VDD), (79.0 * NS, 0.0)], start=VDD)
-    reads = [read(k, 10 + 20 * k, 0xFFFF, 1) for k in range(4)]
-    flips, _, _ = disturb.disturb(TIME, clk, dout, bitline([12, 34, 56], 0.15), window([11.5, 31.5, 51.5, 71.5]),
-                                  reads, [12 * NS, 34 * NS, 56 * NS], VDD)
-    assert flips == 2
-
-
-def test_disturb_refuses_a_step_outside_its_read_and_a_missing_window():
-    clk = clock([10, 30, 50])
-    dout = np.full(TIME.shape, VDD)
-    reads = [read(0, 10, 0xFFFF, 1), read(1, 30, 0xFFFF, 1)]
-    with pytest.raises(FunctionError, match="outside"):
-        disturb.disturb(TIME, clk, dout, bitline([], 0), window([11.5, 31.5]), reads, [45 * NS], VDD)
-    with pytest.raises(FunctionError, match="no read window"):
-        disturb.disturb(TIME, clk, dout, bitline([12], 0.15), window([11.5]), reads, [12 * NS], VDD)
-    with pytest.raises(FunctionError, match="step times"):
-        disturb.disturb(TIME, clk, dout, bitline([12], 0.15), window([11.5, 31.5]), reads, [12 * NS, 34 * NS], VDD)
 
 
 # Start-up
@@ -127,10 +121,83 @@ def test_settle_refuses_a_short_trace_and_an_empty_window():
         startup.settle(TIME, np.zeros(TIME.shape), 10 * NS, 5 * NS)
 
 
-def test_startup_command_prints_the_worst(tmp_path, capsys):
+CLEAN_LOG = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+
+
+def startup_file(tmp_path, trace, header="time v(a) v(vddsa)", log=CLEAN_LOG):
+    path = tmp_path / "startup.txt"
+    np.savetxt(path, np.column_stack([TIME, trace, np.full(TIME.shape, VDD)]), header=header, comments="")
+    (tmp_path / "run.log").write_text(log)
+    return [str(path), "a"]
+
+
+def options(tmp_path):
+    return ["--supply", "vddsa", "--log", str(tmp_path / "run.log")]
+
+
+@pytest.mark.parametrize("windows", [["60:110", "2:50"], ["2:50", "60:110"]])
+def test_startup_command_prints_the_worst(tmp_path, capsys, windows):
     trace = 0.6 + 0.4 * np.exp(-(TIME - 2 * NS) / (1 * NS)) * (TIME >= 2 * NS) + 0.4 * (TIME < 2 * NS)
     trace += -0.3 * np.exp(-(TIME - 60 * NS) / (0.5 * NS)) * (TIME >= 60 * NS)
-    np.savetxt(tmp_path / "startup.txt", np.column_stack([TIME, trace]), header="time v(a)", comments="")
-    assert startup.main([str(tmp_path / "startup.txt"), "a", "60:110", "2:50"]) == 0
+    assert startup.main([*startup_file(tmp_path, trace), *windows, *options(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert out.strip().splitlines()[-1] == f"settle_ns = {np.log(200):.4f}"
+
+
+def test_startup_node_still_moving_counts_as_the_whole_window(tmp_path, capsys):
+    # 0.3 V decaying with 10 ns moves 2.6 mV between 40 and 45 ns, so the window 2:45 never settles
+    trace = 0.5 + 0.3 * np.exp(-(TIME - 2 * NS) / (10 * NS)) * (TIME >= 2 * NS) + 0.3 * (TIME < 2 * NS)
+    assert startup.unsettled(TIME, trace, 45 * NS) == pytest.approx(0.3 * (np.exp(-3.8) - np.exp(-4.3)), rel=1e-3)
+    assert startup.unsettled(TIME, trace, 100 * NS) == 0.0
+    assert startup.main([*startup_file(tmp_path, trace), "2:45", *options(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "still moves 2.6 mV" in out
+    assert out.strip().splitlines()[-1] == "settle_ns = 43.0000"
+
+
+def test_startup_node_left_at_a_rail_fails(tmp_path, capsys):
+    # A node that never leaves its parked level settles at once, yet was never biased
+    parked = np.full(TIME.shape, 0.01)
+    assert startup.main([*startup_file(tmp_path, parked), "2:50", *options(tmp_path)]) == 1
+    assert "within 10% of a rail" in capsys.readouterr().err
+    with pytest.raises(waves.WaveError, match="within 10% of a rail"):
+        startup.check_biased(TIME, np.full(TIME.shape, 0.95 * VDD), np.full(TIME.shape, VDD), 50 * NS)
+    assert startup.check_biased(TIME, np.full(TIME.shape, 0.5), np.full(TIME.shape, VDD), 50 * NS) == pytest.approx(0.5)
+
+
+def test_startup_without_an_operating_point_fails(tmp_path, capsys):
+    log = CLEAN_LOG + "Warning: source stepping failed\nNote: Transient op started\n"
+    assert startup.main([*startup_file(tmp_path, np.full(TIME.shape, 0.6), log=log), "2:50", *options(tmp_path)]) == 1
+    assert "no operating point (Note: Transient op started)" in capsys.readouterr().err
+    (tmp_path / "run.log").unlink()
+    assert startup.main([str(tmp_path / "startup.txt"), "a", "2:50", *options(tmp_path)]) == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_startup_without_its_supply_trace_or_with_a_garbled_window_fails(tmp_path, capsys):
+    trace = np.full(TIME.shape, 0.6)
+    assert startup.main([*startup_file(tmp_path, trace, header="time v(a) v(vdd)"), "2:50", *options(tmp_path)]) == 1
+    assert "vddsa" in capsys.readouterr().err
+    arguments = startup_file(tmp_path, trace)
+    assert startup.main([*arguments, "2-50", *options(tmp_path)]) == 1
+    with pytest.raises(SystemExit):
+        startup.main([*arguments, "2:50", "--supply", "vddsa"])
+
+
+def reference_gates(text):
+    """{gate line: [(model, sizes), ...]} of every device whose gate is vbn or vbp."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if len(words) > 5 and words[0].upper().startswith("X") and words[2] in ("vbn", "vbp"):
+            found.setdefault(words[2], []).append((words[5], " ".join(words[6:])))
+    return found
+
+
+def test_startup_deck_repeats_the_tails_of_the_sense_amplifier():
+    root = Path(__file__).resolve().parent.parent
+    tails = reference_gates((root / "cells" / "santrip_sense.spice").read_text())
+    loads = reference_gates((root / "benches" / "startup.sp").read_text())
+    assert sorted(tails) == ["vbn", "vbp"] and all(len(devices) == 1 for devices in tails.values())
+    for line, devices in tails.items():
+        assert loads.get(line) == devices * 15, f"startup.sp must load {line} with 15 copies of {devices[0]}"

@@ -211,10 +211,12 @@ def test_garbled_noise_spectrum_fails(tmp_path, text, message):
 def trip_run(fire_ns=(30.0, 70.0)):
     # 20 mV/ns from 23 ns and from 63 ns, node a following by 0.8
     rbl = [(0.0, 1.0), (23 * NS, 1.0), (40 * NS, 1.0 - 0.02 * 17), (62 * NS, 1.0), (63 * NS, 1.0), (100 * NS, 1.0 - 0.02 * 37)]
+    # y sits at 0.4 V in auto-zero and crosses half the supply 1.5 ns after each edge
     node_a = [(time, 0.5 + 0.8 * (value - 1.0)) for time, value in rbl]
-    y = [(0.0, 0.5)]
-    for fire in fire_ns:
-        y += [(fire * NS - 0.05 * NS, 1.0), (fire * NS + 0.05 * NS, 0.0), (fire * NS + 5 * NS, 0.0), (fire * NS + 5.1 * NS, 1.0)]
+    y = [(0.0, 0.4)]
+    for rise, fire in zip((22.0, 62.0), fire_ns):
+        y += [(rise * NS, 0.4), (rise * NS + 1.5 * NS, 0.5), (rise * NS + 1.6 * NS, 1.0)]
+        y += [(fire * NS - 0.05 * NS, 1.0), (fire * NS + 0.05 * NS, 0.0), (fire * NS + 5 * NS, 0.0), (fire * NS + 5.1 * NS, 0.4)]
     return traces({"clk": clock(22 * NS, 62 * NS, high=38 * NS), "xcol.rbl": rbl, "xcol.xsa.a": node_a, "xcol.xsa.y": y},
                   end=100 * NS)
 
@@ -227,6 +229,8 @@ def test_trip_points_on_known_ramps():
     assert fast.fire == pytest.approx(30 * NS)
     assert fast.v_trip == pytest.approx(0.140, rel=1e-6)
     assert robust.v_trip == pytest.approx(0.140, rel=1e-6)
+    assert fast.y_high == pytest.approx(1.5 * NS, abs=0.01 * NS)
+    assert robust.y_high == pytest.approx(1.5 * NS, abs=0.01 * NS)
 
 
 def test_charge_per_volt_on_known_ramp():
@@ -338,12 +342,15 @@ def expected_reads(tmp_path):
     return load_expected(path)
 
 
-def access_run(reads, drop=None):
+def access_run(reads, drop=None, lag=0.0):
     # CLK to column clock 1.2 ns, column clock to RWL 0.3 ns, RWL high 4 ns,
-    # DOUT after 2.0 ns on reads of 1 and 2.3 ns (fast) or 2.5 ns (robust) on reads of 0
+    # DOUT after 2.0 ns on reads of 1 and 2.3 ns (fast) or 2.5 ns (robust) on reads of 0;
+    # the output stage opens 1.8 ns after each edge;
+    # the analog CLK copy lags the digital edge by `lag`
     rises = [read["rise_ns"] * NS for read in reads]
     wordlines = {"rwl0": [(0, 0.0)], "rwl1": [(0, 0.0)]}
     dout = [(0, 1.0)]
+    opening = [(0, 0.0)]
     for read in reads:
         rise = read["rise_ns"] * NS
         wordline = wordlines[f"rwl{read['address']}"]
@@ -351,7 +358,9 @@ def access_run(reads, drop=None):
         value = read["word_value"] & 1
         delay = 2.0 if value else (2.3 if read["mode"] == 0 else 2.5)
         dout += [(rise + delay * NS - 0.05 * NS, 1.0 - value), (rise + delay * NS + 0.05 * NS, float(value))]
-    columns = {"clk": clock(*rises), "clk_b": clock(*[rise + 1.2 * NS for rise in rises]), "dout": dout, **wordlines}
+        opening += [(rise + 1.75 * NS, 0.0), (rise + 1.85 * NS, VDD), (rise + 5.95 * NS, VDD), (rise + 6.05 * NS, 0.0)]
+    columns = {"clk": clock(*[rise + lag for rise in rises]), "clk_b": clock(*[rise + 1.2 * NS for rise in rises]),
+               "dout": dout, "open": opening, **wordlines}
     if drop:
         del columns[drop]
     return traces(columns, end=112 * NS)
@@ -363,9 +372,19 @@ def test_access_path_on_known_waveforms(tmp_path):
     assert path.transistor == pytest.approx({"fast": 2.3 * NS, "robust": 2.5 * NS}, rel=1e-6)
     assert path.read_zero == pytest.approx({"fast": 2.3 * NS, "robust": 2.5 * NS}, rel=1e-6)
     assert path.t_wl == pytest.approx({"fast": 1.5 * NS, "robust": 1.5 * NS}, rel=1e-6)
+    assert path.t_open == pytest.approx({"fast": 1.8 * NS, "robust": 1.8 * NS}, rel=1e-6)
+    assert path.t_clock == pytest.approx({"fast": 1.2 * NS, "robust": 1.2 * NS}, rel=1e-6)
     assert path.wordline_offset == pytest.approx(0.3 * NS, rel=1e-6)
     assert path.window == pytest.approx(4.3 * NS, rel=1e-6)
     assert path.wordline_high == pytest.approx(4.0 * NS, rel=1e-6)
+
+
+@pytest.mark.parametrize("lag", [0.05, 0.2])
+def test_access_path_times_the_wordline_from_the_digital_edge(tmp_path, lag):
+    reads = expected_reads(tmp_path)
+    path = model.access_path(access_run(reads, lag=lag * NS), reads, VDD)
+    assert path.t_wl == pytest.approx({"fast": 1.5 * NS, "robust": 1.5 * NS}, rel=1e-6)
+    assert path.transistor == pytest.approx({"fast": 2.3 * NS, "robust": 2.5 * NS}, rel=1e-6)
 
 
 def test_access_path_without_a_wordline_trace_fails(tmp_path):
@@ -374,9 +393,23 @@ def test_access_path_without_a_wordline_trace_fails(tmp_path):
         model.access_path(access_run(reads, drop="rwl1"), reads, VDD)
 
 
+def test_access_path_without_a_read_of_1_in_a_mode_fails(tmp_path):
+    # Cycles 0 to 2 are fast reads; keep cycle 4, the robust read of 0, alone
+    reads = expected_reads(tmp_path)
+    reads = reads[:3] + reads[4:]
+    with pytest.raises(ModelError, match="no timed read of 0 and of 1 in mode robust"):
+        model.access_path(access_run(reads), reads, VDD)
+
+
+def test_read_of_one_waits_for_the_output_stage():
+    # the output stage opens last, then y rises last
+    assert model.access_time_one(1.8 * NS, 0.8 * NS, 0.5 * NS, 0.2 * NS) == pytest.approx(2.0 * NS)
+    assert model.access_time_one(1.8 * NS, 0.8 * NS, 1.5 * NS, 0.2 * NS) == pytest.approx(2.5 * NS)
+
+
 def test_access_path_without_a_read_of_0_in_a_mode_fails(tmp_path):
     reads = expected_reads(tmp_path)[:4]
-    with pytest.raises(ModelError, match="no timed read of 0 in mode robust"):
+    with pytest.raises(ModelError, match="no timed read of 0 and of 1 in mode robust"):
         model.access_path(access_run(reads), reads, VDD)
 
 
@@ -444,7 +477,7 @@ def test_header_without_kit_libraries_fails():
 
 def test_access_deck_takes_its_cells_from_the_netlist():
     netlist = "\n".join(f".subckt {cell} a b\n.ends" for cell in
-                        ("santrip_rowdec", "santrip_ctrl", "santrip_write", "santrip_column"))
+                        ("santrip_rowdec", "santrip_ctrl", "santrip_write", "santrip_phase", "santrip_column"))
     deck = model.access_deck(ROOT, netlist)
     assert "../cells" not in deck and "$ROOT" not in deck
     assert 'sim_args=["./sequencer.vvp"]' in deck
@@ -455,7 +488,7 @@ def test_access_deck_takes_its_cells_from_the_netlist():
 
 def test_access_deck_refuses_a_netlist_without_the_column():
     netlist = "\n".join(f".subckt {cell} a b\n.ends" for cell in ("santrip_rowdec", "santrip_ctrl", "santrip_write"))
-    with pytest.raises(ModelError, match="lacks santrip_column"):
+    with pytest.raises(ModelError, match="lacks .*santrip_column"):
         model.access_deck(ROOT, netlist)
 
 

@@ -47,6 +47,26 @@ def level(sources, name, when):
     return float(np.interp(when, *sources[name]))
 
 
+def parse_vectors(path):
+    """Return {pin: (change times in ns, levels 0 or 1)} from a d_source vector file, time zero first."""
+    rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip() and not line.startswith("*")]
+    assert rows and all(len(row) == 1 + len(PINS) for row in rows)
+    times = [0.0 if row[0] == "0" else float(row[0]) * 1e9 for row in rows]
+    assert times[0] == 0 and all(np.diff(times) > 0)
+    assert all(state in ("0s", "1s") for row in rows for state in row[1:])
+    sources = {}
+    for index, name in enumerate(PINS):
+        levels = np.array([int(row[1 + index][0]) for row in rows])
+        changed = np.concatenate(([True], levels[1:] != levels[:-1]))
+        sources[name] = (np.array(times)[changed], levels[changed])
+    return sources
+
+
+def vector_level(sources, name, when, vdd=1.0):
+    times, levels = sources[name]
+    return vdd * float(levels[np.searchsorted(times, when, side="right") - 1])
+
+
 def decode(sample, op, timing, vdd):
     """Return the pin values that the sequencer registers for the cycle of `op`."""
     rise = timing.rise(op.cycle)
@@ -248,6 +268,64 @@ def test_stimulus_timing_keywords(tmp_path):
     assert waves.edges(*sources["en"], 0.5, "rise")[0] == pytest.approx(65 + 1.0)
 
 
+# Digital vectors
+
+def test_vector_include_names_its_file(tmp_path):
+    path = tmp_path / "stimulus.inc"
+    vectors = pattern.write_vectors(path, pattern.operations(0), title="mode 0")
+    assert vectors == tmp_path.resolve() / "pins.vec" and vectors.exists()
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("*")]
+    assert lines == ["Apins [" + " ".join(f"d_{name}" for name in PINS) + "] pin_vectors",
+                     f'.model pin_vectors d_source(input_file="{vectors}")',
+                     ".param t_end=1411n"]
+
+
+@pytest.mark.parametrize("mode, variant", [(0, "plain"), (1, "plain"), (0, "alternate"), (0, "access"), (1, "disturb")])
+def test_vectors_set_up_every_cycle(tmp_path, mode, variant):
+    ops = pattern.operations(mode, variant)
+    pattern.write_vectors(tmp_path / "stimulus.inc", ops)
+    sources = parse_vectors(tmp_path / "pins.vec")
+    timing = pattern.Timing()
+    for op in ops:
+        assert decode(lambda name, when: vector_level(sources, name, when), op, timing, 1.0) == expected_pins(op), op
+
+
+def test_vector_edges(tmp_path):
+    pattern.write_vectors(tmp_path / "stimulus.inc", pattern.operations(0))
+    sources = parse_vectors(tmp_path / "pins.vec")
+
+    # Check that CLK rises on the nominal edges and is high in the first half
+    times, levels = sources["clk"]
+    assert times[levels == 1] == pytest.approx(10 + 20 * np.arange(71))
+    assert times[1:][levels[1:] == 0] == pytest.approx(20 + 20 * np.arange(70))
+    assert vector_level(sources, "clk", 9.99) == 0 and vector_level(sources, "clk", 10.0) == 1
+
+    # Check that the address moves 0.5 ns after the rising edge, and the reset release
+    times, levels = sources["addr0"]
+    assert times[1] == pytest.approx(70.5) and levels[1] == 1
+    assert list(zip(*sources["rst_n"])) == [(0.0, 0), (52.0, 1)]
+
+
+def test_vectors_change_where_the_ramps_cross_half(tmp_path):
+    ops = pattern.operations(1, "alternate")
+    pattern.write_stimulus(tmp_path / "pwl.inc", ops)
+    pattern.write_vectors(tmp_path / "stimulus.inc", ops)
+    ramps, vectors = parse_stimulus(tmp_path / "pwl.inc"), parse_vectors(tmp_path / "pins.vec")
+    for name in PINS:
+        times, levels = vectors[name]
+        assert levels[0] == level(ramps, name, 0.0)
+        for direction, value in (("rise", 1), ("fall", 0)):
+            changes = times[1:][levels[1:] == value]
+            assert waves.edges(*ramps[name], 0.5, direction) == pytest.approx(changes), (name, direction)
+
+
+def test_vector_file_name_with_a_space_fails(tmp_path):
+    folder = tmp_path / "two words"
+    folder.mkdir()
+    with pytest.raises(ValueError, match="spaces"):
+        pattern.write_vectors(folder / "stimulus.inc", pattern.operations(0))
+
+
 # ngspice reads the stimulus
 
 @pytest.mark.parametrize("vdd", [1.0, 1.32])
@@ -282,6 +360,47 @@ def test_ngspice_reads_stimulus(tmp_path, vdd):
         assert decode(sample, op, timing, vdd) == expected_pins(op), op
 
 
+@pytest.mark.parametrize("vdd", [1.0, 1.32])
+def test_ngspice_reads_vectors(tmp_path, vdd):
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not on PATH, so the vectors cannot be checked")
+    ops = pattern.operations(0, "alternate")
+    (tmp_path / "build").mkdir()
+    pattern.write_vectors(tmp_path / "build" / "stimulus.inc", ops)
+
+    # Convert every pin and write its trace from another folder
+    run = tmp_path / "run"
+    run.mkdir()
+    nodes = " ".join(f"d_{name}" for name in PINS)
+    deck = ["vector readback", ".include ../build/stimulus.inc", f".param vdd={vdd}",
+            f"Aout [{nodes}] [{' '.join(f'{name}_v' for name in PINS)}] out",
+            f".model out dac_bridge out_low=0 out_high={vdd} input_load=1f t_rise=1p t_fall=1p"]
+    deck += [f"r_{name} {name}_v 0 100k" for name in PINS]
+    deck += [".control", "set wr_singlescale", "set wr_vecnames", "tran 0.1n 2051n",
+             "wrdata pins.txt " + " ".join(f"v({name}_v)" for name in PINS), ".endc", ".end"]
+    (run / "readback.cir").write_text("\n".join(deck) + "\n")
+    (run / ".spiceinit").write_text("set num_threads=1\n")
+    print(f"running ngspice on the vectors at vdd = {vdd} V")
+    done = subprocess.run([ngspice, "-b", "readback.cir"], cwd=run, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "error" not in (done.stdout + done.stderr).lower(), done.stdout + done.stderr
+
+    # Decode the traces cycle by cycle, and find the first clock edge
+    traces = waves.read(run / "pins.txt", [f"{name}_v" for name in PINS])
+    timing = pattern.Timing()
+
+    def sample(name, when):
+        return waves.value_at(traces.time, traces[f"{name}_v"], when * 1e-9)
+
+    for op in ops:
+        assert decode(sample, op, timing, vdd) == expected_pins(op), op
+    first = waves.crossing(traces.time, traces["clk_v"], vdd / 2, "rise", after=0.0)
+    # The digital event and the bridge's 1 ps ramp put the 50% point a few
+    # picoseconds after the vector's time, which is far inside the 100 ps edge
+    assert first == pytest.approx(10e-9, abs=10e-12)
+
+
 # Command line
 
 def test_command_line(tmp_path):
@@ -289,10 +408,17 @@ def test_command_line(tmp_path):
     run = subprocess.run([sys.executable, "-m", "santrip.pattern", str(out), "--mode", "1", "--variant", "alternate"],
                          cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert run.returncode == 0, run.stderr
-    assert "stimulus.inc" in run.stdout and "expected.json" in run.stdout
-    assert "v_din15 din15_s 0 pwl(" in (out / "stimulus.inc").read_text()
+    assert "stimulus.inc" in run.stdout and "pins.vec" in run.stdout and "expected.json" in run.stdout
+    assert f'input_file="{out.resolve()}/pins.vec"' in (out / "stimulus.inc").read_text()
     reads = json.loads((out / "expected.json").read_text())["reads"]
     assert [read["mode"] for read in reads[:4]] == [1, 0, 1, 0]
+
+    analog = tmp_path / "energy"
+    run = subprocess.run([sys.executable, "-m", "santrip.pattern", str(analog), "--variant", "energy", "--pwl"],
+                         cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stderr
+    assert "v_din15 din15_s 0 pwl(" in (analog / "stimulus.inc").read_text()
+    assert not (analog / "pins.vec").exists()
 
     bad = subprocess.run([sys.executable, "-m", "santrip.pattern", str(out), "--mode", "2"],
                          cwd=ROOT, capture_output=True, text=True, timeout=60)

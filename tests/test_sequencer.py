@@ -113,6 +113,18 @@ def adapter(subckt):
             f"X1 {ports} {subckt}\n.ends\n")
 
 
+def digital_adapter(subckt):
+    # The d_cosim wrapper takes its 25 pins as digital nodes, as the benches
+    # feed them from d_source; the smoke deck's PWL pins pass an adc_bridge
+    inputs = PORTS[:25]
+    ports = " ".join(PORTS)
+    inner = " ".join([f"d_{name}" for name in inputs] + PORTS[25:])
+    return (f".subckt sequencer_under_test {ports}\n"
+            f"Ain [{' '.join(inputs)}] [{' '.join('d_' + name for name in inputs)}] smoke_pins\n"
+            ".model smoke_pins adc_bridge in_low={vdd/2} in_high={vdd/2}\n"
+            f"X1 {inner} {subckt}\n.ends\n")
+
+
 def run_smoke(folder, dut_lines, report, label):
     require_tools("ngspice")
     if not CELLS.is_file() or not MODELS.is_dir():
@@ -260,7 +272,9 @@ def test_smoke_cosim(tmp_path, report):
                     "through $ROOT exactly once")
     (tmp_path / "santrip_sequencer_cosim.spice").write_text(
         wrapper.replace("$ROOT", str(ROOT)))
-    dut = ".include santrip_sequencer_cosim.spice\n" + adapter("santrip_sequencer_cosim")
+    # The wrapper drives its outputs through kit buffers, as the macro does
+    dut = (f".include {CELLS}\n.include santrip_sequencer_cosim.spice\n"
+           + digital_adapter("santrip_sequencer_cosim"))
 
     traces = run_smoke(tmp_path, dut, report, "d_cosim")
     misses = check_levels(traces, CORNER["vdd"])

@@ -72,28 +72,150 @@ def test_gain_that_never_falls_fails():
 
 
 SENSE = """* netlist
-.subckt santrip_sense rbl az az_n x_in vdd vss
+.subckt santrip_sense rbl az az_n x_in vbn vbp vdd vss
 XM1 x a vdd vdd sg13_lv_pmos w=2u l=0.13u
+XT1 t1 vbn vss vss sg13_lv_nmos w=0.5u l=0.5u
 XS1P a az_n x vdd sg13_lv_pmos w=1u l=0.13u
 XS1N a az x vss sg13_lv_nmos w=0.3u l=0.13u
+XT2 t2 vbp vdd vdd sg13_lv_pmos w=1u l=0.5u
 XS2N b az y vss sg13_lv_nmos w=0.5u l=0.13u
 XS2P b az_n y vdd sg13_lv_pmos w=0.15u l=0.13u
 .ends
 """
 
+COLUMN = """.subckt santrip_column rwl0 wbl wblb az az_n vbn vbp dout vdd vddsa vss
+XB0 vss rwl0 wbl wblb rbl vdd vss santrip_bitcell
+XSA rbl az az_n dout vbn vbp vddsa vss santrip_sense
+.ends santrip_column
+"""
+
+PHASE = """.subckt santrip_phase clk win sa_en mode rwl_en az az_n stepf stepr stepz reg open open_n park park_n vbn vbp rwl_go vdd vss
+.ends santrip_phase
+.subckt santrip_write din wdrv_en wbl wblb vdd vss
+.ends santrip_write
+"""
+
 
 def test_broken_copy_moves_only_the_switch_terminals():
-    ports, body = stability.sense_subcircuit(SENSE)
+    ports, body = stability.subcircuit(SENSE, "santrip_sense")
     text = stability.broken_copy(ports, body, "loop", stability.LOOPS["first stage"])
     assert "XS1P a az_n x_return vdd" in text and "XS1N a az x_return vss" in text
     assert "XM1 x a vdd vdd" in text
     assert "VB x x_return dc 0 ac {va}" in text and "IB 0 x dc 0 ac {ia}" in text
 
 
+def test_second_loop_breaks_on_y():
+    ports, body = stability.subcircuit(SENSE, "santrip_sense")
+    text = stability.broken_copy(ports, body, "loop", stability.LOOPS["second stage"])
+    assert "XS2N b az y_return vss" in text and "XS2P b az_n y_return vdd" in text
+    assert "XS1P a az_n x vdd" in text
+
+
 def test_missing_switch_or_subcircuit_fails():
-    ports, body = stability.sense_subcircuit(SENSE)
+    ports, body = stability.subcircuit(SENSE, "santrip_sense")
     with pytest.raises(stability.StabilityError, match="switches"):
         stability.broken_copy(ports, [line for line in body if not line.startswith("XS2P")], "loop",
                               stability.LOOPS["second stage"])
-    with pytest.raises(stability.StabilityError, match="no subcircuit"):
-        stability.sense_subcircuit("* empty\n")
+    with pytest.raises(stability.StabilityError, match="no subcircuit santrip_sense"):
+        stability.subcircuit("* empty\n", "santrip_sense")
+
+
+def test_column_copy_takes_the_broken_sense_amplifier():
+    ports, body = stability.subcircuit(COLUMN, "santrip_column")
+    text = stability.column_copy(ports, body, "column_loop", "sense_loop")
+    assert "XSA rbl az az_n dout vbn vbp vddsa vss sense_loop va={va} ia={ia}" in text
+    assert text.startswith(".subckt column_loop rwl0 wbl wblb") and "XB0 vss rwl0" in text
+    with pytest.raises(stability.StabilityError, match="0 instances XSA"):
+        stability.column_copy(ports, body[:1], "column_loop", "sense_loop")
+
+
+def test_tail_loads_repeat_both_tails_on_their_rails():
+    _, body = stability.subcircuit(SENSE, "santrip_sense")
+    lines = stability.tail_loads(body, "v0fast")
+    assert len(lines) == 2 * stability.OTHER_COLUMNS
+    assert "XT1_v0fast_0 vss v0fast_vbn vss vss sg13_lv_nmos w=0.5u l=0.5u" in lines
+    assert "XT2_v0fast_14 vddsa v0fast_vbp vddsa vddsa sg13_lv_pmos w=1u l=0.5u" in lines
+    assert not any(" m=" in line for line in lines)
+    with pytest.raises(stability.StabilityError, match="both vbn and vbp"):
+        stability.tail_loads([line for line in body if not line.startswith("XT2")], "v0fast")
+
+
+def test_deck_biases_every_copy_from_its_own_phase_block():
+    text, tags, saved = stability.deck("header.spice", "cells.spice", SENSE + COLUMN + PHASE)
+    assert len(tags) == 8 and len(saved) == 12
+    assert "XPH_v0robust vss vss vddsa vddsa vss v0robust_az" in text
+    assert "XPH_i1fast vss vss vddsa vss vss i1fast_az" in text
+    assert "XCOL_i1fast vss i1fast_wbl i1fast_wblb i1fast_az i1fast_az_n i1fast_vbn i1fast_vbp i1fast_dout vdd vddsa vss " \
+           "santrip_column_loop1 va=0 ia=1" in text
+    assert saved[:3] == ["v(xcol_v0fast.xsa.x)", "v(xcol_v0fast.xsa.x_return)", "v.xcol_i0fast.xsa.vb#branch"]
+
+
+def test_deck_refuses_a_column_port_no_phase_output_drives():
+    column = COLUMN.replace("az_n vbn", "az_n coarse vbn")
+    with pytest.raises(stability.StabilityError, match="column port.*coarse"):
+        stability.deck("header.spice", "cells.spice", SENSE + column + PHASE)
+
+
+def bias_log(tags, vdd=1.0, **changes):
+    levels = {**{line: share * vdd for line, share in stability.BIAS.items()}, "vbn": 0.41, "vbp": 0.66}
+    lines = [f"v({tag}_{line}) = {changes.get(line, level):.6e}" for tag in tags for line, level in levels.items()]
+    lines += [f"v(xcol_{tag}.xsa.{node}) = {changes.get(node, 0.5):.6e}" for tag in tags for node in ("a", "b")]
+    return "\n".join(lines) + "\n"
+
+
+def test_auto_zero_bias_passes():
+    stability.check_bias(bias_log(["v0fast", "i0fast"]), ["v0fast", "i0fast"], 1.0)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"az": 0.0, "az_n": 1.0}, "az sits at 0.0000 V, not high"),
+    ({"park": 1.0}, "park sits at 1.0000 V, not low"),
+    ({"vbp": 1.0}, "vbp sits at 1.0000 V, within 10% of a rail"),
+    ({"a": 0.02}, "xsa.a sits at 0.0200 V"),
+    ({"vbn": float("nan")}, "nan"),
+])
+def test_wrong_bias_fails(changes, message):
+    with pytest.raises(stability.StabilityError, match=message):
+        stability.check_bias(bias_log(["v0fast"], **changes), ["v0fast"], 1.0)
+
+
+def test_missing_or_garbled_bias_fails():
+    with pytest.raises(stability.StabilityError, match="no operating point of i0fast_az"):
+        stability.check_bias(bias_log(["v0fast"]), ["v0fast", "i0fast"], 1.0)
+    garbled = bias_log(["v0fast"]).replace("v(v0fast_stepz) = 1.000000e+00", "v(v0fast_stepz) = high")
+    with pytest.raises(stability.StabilityError, match="no operating point of v0fast_stepz"):
+        stability.check_bias(garbled, ["v0fast"], 1.0)
+
+
+def loop_columns(gm, c2):
+    """Forward, return and branch columns of a loop with the given transconductance and far-side capacitance."""
+    s = 2j * np.pi * FREQUENCY
+    y1, y2 = 1 / 100e3 + s * 100e-15, 1 / 50e3 + s * c2
+    returned = -y1 / (gm + y1 + y2)
+    branch = y2 / (gm + y1 + y2)
+    columns = []
+    for value in (returned + 1, returned, branch):
+        columns += [value.real, value.imag]
+    return columns
+
+
+def test_margins_follow_the_columns_of_each_loop():
+    slow, fast = loop_columns(1e-3, 400e-15), loop_columns(2e-3, 100e-15)
+    found = stability.margins(np.column_stack([FREQUENCY, *slow, *fast]), ["slow", "fast"])
+    assert found["slow"][0] == pytest.approx(1e-3 / (1 / 100e3 + 1 / 50e3), rel=1e-3)
+    assert found["fast"][0] == pytest.approx(2e-3 / (1 / 100e3 + 1 / 50e3), rel=1e-3)
+    assert found["fast"][1] > 2 * found["slow"][1]
+    swapped = stability.margins(np.column_stack([FREQUENCY, *fast, *slow]), ["fast", "slow"])
+    for label in found:
+        assert swapped[label] == pytest.approx(found[label])
+
+
+@pytest.mark.parametrize("order", [("first", "second"), ("second", "first")])
+def test_least_margin_in_either_order(order):
+    values = {"first": (20.0, 1e8, 62.0), "second": (15.0, 6e8, 48.5)}
+    assert stability.least_margin({label: values[label] for label in order}) == ("second", 48.5)
+
+
+def test_margins_refuse_a_wrong_column_count():
+    with pytest.raises(stability.StabilityError, match="13 expected"):
+        stability.margins(np.column_stack([FREQUENCY, *loop_columns(1e-3, 400e-15)]), ["one", "two"])

@@ -5,54 +5,68 @@ Santrip is a 16-word by 16-bit SRAM macro on IHP SG13G2 (sg13_lv devices, one su
 ```
  CLK RST_N EN WE MODE ADDR[3:0] DIN[15:0]
    |
- +-v--------------------+  addr_q, rwl_en, wwl_en   +----------------+
- | santrip_sequencer    |-------------------------->| santrip_rowdec  |--RWL[15:0], WWL[15:0]--+
- | (SystemVerilog)      |  clk_c sa_en mode_q       | decode replica, |                        |
- |                      |--+ wdrv_en din_q          | read window     |                        |
- +----------------------+  |  +--------------+      +-------+--------+                        |
-                           +->| santrip_ctrl |<--rd_win-----+                                 |
-                              +------+-------+    +-------------------------------------------v--+
-                                     +----------->| santrip_column x16: 16 bit cells, precharge,  |--> DOUT[15:0]
-                                                  | phase order, NSR-SA with trip select, latch   |
-                                                  +------------------------^----------------------+
+ +-v--------------------+  addr_q, rwl_en, wwl_en   +-----------------+
+ | santrip_sequencer    |-------------------------->| santrip_rowdec  |--RWL[15:0], WWL[15:0]----+
+ | (SystemVerilog)      |  clk_c sa_en mode_q       | decode replica, |                          |
+ |                      |--+ wdrv_en din_q          | read window     |<--rwl_go--+              |
+ +----------------------+  |  +--------------+      +-------+---------+           |              |
+                           +->| santrip_ctrl |<--rd_win-----+           +---------+--------+     |
+                              +------+-------+--clk, win, sa_en, mode-->| santrip_phase    |     |
+                                                                        | phase order and  |     |
+                                                                        | tail reference   |     |
+                                                                        +---------+--------+     |
+                                  az, steps, reg, open, park, pre_n, vbn, vbp     |              |
+                                                  +-------------------------------v--------------v--+
+                                                  | santrip_column x16: 16 bit cells, precharge,     |--> DOUT[15:0]
+                                                  | NSR-SA with trip select, output latch             |
+                                                  +------------------------^-------------------------+
                                                         santrip_write x16 (WBL, WBLB)
 ```
 
 ## Results
 
-Every figure below is from the schematic (transistor-level SPICE with estimated wire loads) or from the model, as marked, and names the run that made it. No layout has been drawn yet, so no figure is extracted. `signoff run` means the whole sign-off of signoff/santrip.toml; `signoff sim BENCH` means that bench alone at the corners named.
+Every figure below is from the schematic (transistor-level SPICE with estimated wire loads) or from the model, as marked, and names the run that made it. No layout has been drawn yet, so no figure is extracted. `signoff run` means the whole sign-off of signoff/santrip.toml in the clean-clone `.ci/run` of 2026-12-22 (below); `signoff sim BENCH` means that bench alone at the corners named, run on 2026-12-22 on the same circuits.
 
 | Row | Limit | Result | Source and run |
 |---|---|---|---|
-| function_fast | 0 errors | 0 at all five corners | schematic, `signoff run` |
-| function_robust | 0 errors | 0 at all five corners | schematic, `signoff run` |
-| access_fast | 6 ns at 1.0 V | 1.88 to 2.79 ns, worst at ss, -40 C | schematic, `signoff run`, every corner at -40 and 125 C |
-| access_robust (stretch) | 9 ns at 1.0 V | 1.91 to 2.89 ns, worst at ss | same run |
-| disturb_robust | 0 flips | 0 flips under steps of 199 to 269 mV | schematic, `signoff run` |
-| disturb_step, window_leakage (own rows) | at least 120 mV, at most 10 mV | 199 mV (sf), 0 mV at every corner | schematic, `signoff run` |
-| trip_robust_floor (own row) | at least 202 mV at 1.0 V | 210 mV (sf) to 247 mV (ss) | schematic, `signoff sim trip` at every corner |
-| trip_sigma_fast | 12 mV | 1.15 mV (tt), 2.97 mV (ss) | schematic, `signoff run`, 30 fixed-seed samples at 1.0 V, -40 C |
-| trip_sigma_robust | 12 mV | 1.37 mV (tt), 4.84 mV (ss) | same runs |
-| read_energy | 4 pJ | 5.60 pJ, unmet (sequencer 0.38, sense amplifiers 4.23, rest 0.99) | schematic, `signoff sim energy` at tt |
-| standby_current | 50 uA | 10.9 uA | schematic, `signoff run` at ff |
-| autozero_phase_margin | 45 deg | 65.6 deg (ss) to 96.5 deg (ff) | schematic, `signoff run` |
-| autozero_startup | 5 ns | 4.85 ns (tt) and 4.05 ns (sf), unmet at ff (5.88 ns), fs (8.86 ns) and ss (no operating point) | schematic, `signoff run` |
-| model_access | 15% | 4.2% to 6.4% | model against schematic, `signoff sim model` at every corner, -40 and 125 C |
-| model_error_rate (stretch) | 1e-6 | below 1e-247 at every point | model, same runs |
-| sequencer_bench | 0 failures | 0 (4,093 cycles) | RTL in Icarus, `signoff sim sequencer_bench` |
-| sequencer_reset | 0 unknown | 0 | RTL in Icarus, `signoff sim sequencer_reset` |
-| sequencer setup and hold slack | 0 ns | 3.56 ns and 0.094 ns | routed sequencer, `signoff sim sequencer_flow` |
-| sequencer_route | 0 violations | 0 | same run |
+| function_fast | 0 errors | CI_FUNCTION_FAST | schematic, `signoff run` |
+| function_robust | 0 errors | CI_FUNCTION_ROBUST | schematic, `signoff run` |
+| access_fast | 6 ns at 1.0 V | CI_ACCESS_FAST | schematic, `signoff run`, every corner at -40 and 125 C |
+| access_robust (stretch) | 9 ns at 1.0 V | CI_ACCESS_ROBUST | same run |
+| rwl_after_release, rwl_after_precharge (own rows) | above 0 ns | CI_RWL | same run |
+| disturb_robust | 0 flips | CI_DISTURB | schematic, `signoff run` |
+| disturb_step, disturb_judged (own rows) | at least 120 mV, at least 3 reads | CI_STEP | same run |
+| window_leakage (own row) | at most 10 mV | CI_LEAK, unmet: the figure counts the first stage's kickback (doc/failures.md) | same run |
+| trip_robust_floor (own row) | at least 202 mV at 1.0 V | CI_FLOOR | schematic, `signoff run` |
+| trip_history_shift (own row) | at most 1 mV | CI_HISTORY | schematic, `signoff run`, trip_history deck without mismatch |
+| trip_sigma_fast | 12 mV | CI_SIGMA_FAST | schematic, `signoff run`, 30 fixed-seed samples at 1.0 V, -40 C |
+| trip_sigma_robust | 12 mV | CI_SIGMA_ROBUST | same runs |
+| read_energy | 4 pJ | CI_ENERGY | schematic, `signoff run` at tt |
+| standby_current | 50 uA | CI_STANDBY | schematic, `signoff run` at ff |
+| autozero_phase_margin | 45 deg | CI_PM | schematic, `signoff run` |
+| autozero_startup | 5 ns | CI_STARTUP | schematic, `signoff run` |
+| model_access | 15% | CI_MODEL | model against schematic, `signoff run`, every corner at -40 and 125 C |
+| model_error_rate (stretch) | 1e-6 | CI_ERROR_RATE | model, same runs |
+| sequencer_bench | 0 failures | CI_SEQ | RTL in Icarus, `signoff run` |
+| sequencer_reset | 0 unknown | CI_RESET | RTL in Icarus, `signoff run` |
+| sequencer setup and hold slack | 0 ns | CI_SLACK | routed sequencer, `signoff run` |
+| sequencer_route | 0 violations | CI_ROUTE | same run |
+| robust_step_on_vss (planted fault) | caught | CI_FAULT1 | `signoff run` |
+| mode_on_rising_edge (planted fault) | caught | CI_FAULT2 | `signoff run` |
 
-The trip point without mismatch, from `make trip-corners` (schematic), lies inside the windows of the plan at 1.0 V at every corner:
+The trip point without mismatch, from `make trip-corners` on 2026-12-22 (schematic, each corner at its own temperature):
 
 | Corner | Fast at 1.0 V | Robust at 1.0 V | Fast at 1.32 V | Robust at 1.32 V |
 |---|---|---|---|---|
-| tt, 27 C | 136 mV | 215 mV | 149 mV | 253 mV |
-| ss, -40 C | 162 mV | 247 mV | 143 mV | 247 mV |
-| ff, 125 C | 149 mV | 228 mV | 167 mV | 273 mV |
-| sf, -40 C | 131 mV | 210 mV | 141 mV | 246 mV |
-| fs, 125 C | 150 mV | 229 mV | 162 mV | 266 mV |
+| tt, 27 C | 141.8 mV | 241.0 mV | 156.5 mV | 286.9 mV |
+| ss, -40 C | 165.4 mV | 265.5 mV | 168.8 mV | 299.7 mV |
+| ff, 125 C | 124.8 mV | 213.8 mV | 145.9 mV | 259.4 mV |
+| sf, -40 C | 150.1 mV | 249.3 mV | 164.1 mV | 294.9 mV |
+| fs, 125 C | 131.3 mV | 227.2 mV | 148.4 mV | 272.9 mV |
+
+At 1.0 V the fast trip lies inside the plan's window of 125 to 170 mV at every corner but ff, where it is 0.25 mV below it, and the robust trip is at least 202 mV everywhere. The fast window is the plan's, not a row of the specification.
+
+Other runs of 2026-12-22 that no row gates: the sense amplifier's charge per phase (`make sa-charge`, table in doc/failures.md), and the crossing corners (`make crossings`, doc/crossings.md).
 
 Every row that is not met, and every part not built yet, is listed in signoff/pending, which CI prints. The design failures met so far are in doc/failures.md, and the findings of the design review with the runs that cover them in doc/design_review.rst.
 
@@ -68,27 +82,63 @@ Every row that is not met, and every part not built yet, is listed in signoff/pe
 | ADDR[3:0] | input | rising edge | Word address. |
 | DIN[15:0] | input | rising edge | Write data. |
 | DOUT[15:0] | output | | Read data, valid from the access time until the next read. |
-| VDD, VSS | supply | | 1.0 to 1.32 V. |
+| VDD | supply | | 1.0 to 1.32 V: bit cells, row decoder, control, write drivers, output drivers. |
+| VDDSA | supply | | Same level as VDD: the sense amplifiers and the phase block, apart so that their charge can be measured; tie it to VDD. |
+| VSS | supply | | Ground. |
 
-Wake-up from standby takes one low phase. A read is valid at DOUT from the access time after the rising edge, and is held by the output latch once the self-timed read window closes.
+A read is valid at DOUT from the access time after the rising edge, and the output latch holds it once the self-timed read window closes; how long it holds with CLK high has no run yet (DR-5, pending). Wake-up from standby is not yet within one low phase at every corner: the auto-zero start-up is over 5 ns at ss (autozero_startup, pending).
 
 ## Use
+
+On Debian 13, as root, these commands install what the tests need and run them:
+
+    apt-get update
+    apt-get install -y make iverilog python3-pip
+    python3 -m pip install --break-system-packages -r requirements.txt
+    make all
+    python3 -m pytest
+
+`--break-system-packages` lets pip install numpy and pytest for Debian's own python3, which is the one that signoff starts the measurement scripts with. Use the same python3 for both commands. The benches and the sign-off also need tools that no package provides: ngspice 45 built with XSPICE, OSDI and KLU (its ivlng library beside the code models), the IHP SG13G2 kit with its compiled OSDI models under `$PDK_ROOT` (default /opt/pdk), Yosys with read_slang built in, OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), and signoff. `.ci/run` installs the packages above and stops with a message that names any of these tools that is missing.
 
 The main job runs the whole-macro function bench at the typical corner (sequencer in d_cosim, checkerboard written, read in a march that writes the inverse, then the inverse read):
 
     make function
 
-At tt it checks 34 reads of 16 bits and reports `errors = 0` after about 46 CPU minutes (schematic, `signoff run`).
+At tt it checks 34 reads of 16 bits; with the fast settings it reported `errors = 0` after 15.7 to 18.9 CPU minutes on 2026-12-22 (schematic, `signoff sim function_fast --corner tt`, on a machine running eight such runs).
 
 The tests and the whole sign-off:
 
     make test
 
-`make test` runs pytest, then `signoff run signoff/santrip.toml`. The `signoff` command is a tool that the project needs and does not ship; it must be on the PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+`make test` runs pytest, then `signoff run signoff/santrip.toml` with one job for each core (`SIGNOFF_JOBS` overrides it). The `signoff` command is a tool that the project needs and does not ship; it must be on the PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Other targets: `make all` builds the sequencer simulation, its gate-level netlist and the bench stimuli, and `make trip-corners` runs the trip bench without mismatch at every corner at 1.0 and 1.32 V. The sequencer's own checks run alone with `make -f rtl/rtl.mk sequencer-bench`, `sequencer-reset` and `sequencer-flow`.
+The whole-macro decks (function, access and the model's access path) take their integration settings from build/method.inc, which `make all` copies from benches/method_fast.inc or benches/method_tight.inc as `METHOD` says. CI uses the default, fast: gear, reltol 1e-3, TMAX 0.5 ns and xtrtol 7. Tight is gear, reltol 1e-3 and TMAX 0.2 ns (`make all METHOD=tight`). Every run prints the settings it used on a line that starts with `method:`, and `.ci/run` prints the one it builds. `make function-methods` runs both function benches at every corner, fs first, once with each setting, and writes the errors, the reads that differ from the tight run and the CPU time of every run to build/function_methods/methods.md. It takes about ten CPU hours and is not part of CI; it has not been run in full (see Integration settings below).
 
-Tools used: ngspice 45 with the kit's OSDI models, Icarus Verilog (d_cosim through ivlng), Yosys with read_slang, OpenROAD-flow-scripts for the sequencer, Python 3 with numpy and pytest, and signoff. `.ci/run` installs what is missing. doc/plots.py, which draws the datasheet plot, also needs matplotlib.
+Other targets: `make all` builds the sequencer simulation, its gate-level netlist, the bench stimuli and build/method.inc, and `make trip-corners` runs the trip bench without mismatch at every corner at 1.0 and 1.32 V. The sequencer's own checks run alone with `make -f rtl/rtl.mk sequencer-bench`, `sequencer-reset` and `sequencer-flow`.
+
+Tools used: ngspice 45 with the kit's OSDI models, Icarus Verilog (d_cosim through ivlng), Yosys with read_slang, OpenROAD-flow-scripts for the sequencer, Python 3 with numpy and pytest, and signoff. doc/plots.py, which draws the datasheet plot, also needs matplotlib.
+
+## Integration settings
+
+Function runs of 2026-12-22 with each setting, each `signoff sim` on a copy of the project (schematic). Up to eight ran at once on one machine, so the CPU times are those of a loaded machine. "Reads unlike tight" counts the reads whose sampled word differs from the tight run at the same corner, from santrip/methods.py.
+
+| Bench | Corner | Setting | Errors | Reads unlike tight | CPU min |
+|---|---|---|---|---|---|
+| function_fast | tt | tight (gear, TMAX 0.2 ns) | 0 | reference | 40.8 |
+| function_fast | tt | trap, TMAX 1 ns, xtrtol 7 | 0 | 0 | 15.7 |
+| function_fast | tt | gear, reltol 2e-3, vntol 1e-5, TMAX 1 ns, xtrtol 7 | 0 | 0 | 18.9 |
+| function_fast | fs | tight | 0 | reference | 35.8 |
+| function_fast | fs | trap, TMAX 1 ns, xtrtol 7 | stopped at 876 ns, timestep too small | | |
+| function_fast | fs | gear, TMAX 1 ns, xtrtol 7 | 0 | 0 | 18.9 |
+| function_robust | fs | gear, TMAX 1 ns, xtrtol 7 | 0 | no tight run | 20.8 |
+| function_fast | ff | gear, TMAX 1 ns, xtrtol 7 | 0 | no tight run | 20.7 |
+| function_fast | ss | gear, TMAX 1 ns, xtrtol 7 | stopped at 639 ns, timestep too small | | |
+| function_fast | ss | gear, TMAX 1 ns | stopped at 796 ns, timestep too small | | |
+| function_fast | ss | gear, TMAX 0.5 ns, xtrtol 7 (fast, as CI runs) | 0 | no tight run finished (stopped at its 40-minute time-out) | 24.7 |
+| function_fast | sf | gear, TMAX 1 ns, xtrtol 7 | stopped at 1296 ns, timestep too small | | |
+| function_fast | sf | gear, TMAX 0.5 ns, xtrtol 7 (fast, as CI runs) | 0 | no tight run | 25.4 |
+
+The read data did not change in any run that finished. The remaining corners and modes with the final fast setting are run by CI itself (README results), and the tight setting has not been run at ss, ff and sf or in robust mode; `make function-methods` does both.
 
 ## Simulation time
 

@@ -16,7 +16,7 @@ The measurement now starts 2 ns after the rising edge, once the step has driven 
 
 ## Whole-macro simulation time
 A 4-cycle whole-macro transient at ss, 1.0 V, -40 C took 123 s of CPU, and the 102-cycle function pattern about 45 to 50 minutes at each corner. PSP model evaluation of about 4,500 devices takes 95% of it, and neither a larger TMAX nor looser tolerances cut it by more than 20%.
-Not fixed yet. The function benches carry a 60-minute limit, and the plan's 240 CPU-minute budget for the whole sign-off is exceeded (see the README).
+The first cut left this unfixed: its function benches carried a 90-minute limit, and the whole sign-off took 589 CPU minutes. The redesign below attacks it with fewer devices per deck and fewer time points (see the README for the current times).
 
 ## Auto-zero start-up misses 5 ns away from tt
 The startup bench settles node a to 2 mV in 4.85 ns at tt and 4.05 ns at sf, but takes 5.88 ns at ff and 8.86 ns at fs, and at ss the transient finds no operating point. In fine settling the limiters degenerate the inverters, so the loop's transconductance falls to about the limiter conductance and its time constant grows to about 4 ns. The first stage's trip also moves by 10 to 70 mV when the coarse reset hands over to the limiters, and that step has to settle at the slow rate.
@@ -27,7 +27,22 @@ Three changes were tried outside the sign-off, each run at all five corners with
 None of them meets 5 ns at every corner, so the first cut stays and the row stays in signoff/pending with its best figure. A bias that keeps the limited and full-strength trips equal by construction, such as a replica-biased tail, is the next step.
 
 ## Read energy over the limit
-The energy bench at tt gives 5.60 pJ per checkerboard read against 4 pJ. The sense amplifiers take 4.23 pJ of it. A column-level run at tt puts about a third of each amplifier's charge per cycle into the first 1.5 ns of the low phase (coarse reset at full strength and the falling-edge switching), a fifth into fine settling and two fifths into the high phase. Change 2 above cut the sense-amplifier charge by 17% but broke start-up at ff, sf and ss, so it was not kept. The row stays in signoff/pending.
+The first cut gave 5.60 pJ per checkerboard read at tt against 4 pJ, 4.23 pJ of it in the sense amplifiers. The redesign takes the bias only through the tails (2.5 uA per stage at tt), parks the amplifier once the read window closes, and shares the phase logic of the 16 columns in one block. The energy bench at tt then gave 4.05 pJ with 3 uA tails and a 3 uA reference, 4.01 pJ with a 6 uA reference, 3.93 pJ back at 3 uA, 3.78 pJ with 3 uA and 2.5 uA tails, and 3.88 pJ with the 6 uA reference and 2.5 uA tails that were kept (sequencer 0.37 pJ, sense amplifiers and phase block 2.55 pJ, rest 0.95 pJ; energy deck run on a copy of the cells, outside the sign-off).
+
+Charge drawn from the sense-amplifier supply by one column in a read of 1 at tt, 1.2 V, 27 C, 50 MHz, window closing 6 ns after the rising edge (one-column deck at tt; the first cut's phase logic sat in the column and is included in its figures, the new phase block is counted apart, its 620 fC per cycle shared by 16 columns):
+
+| Part of the cycle | First cut | Redesign |
+|---|---|---|
+| First 1.5 ns of the low phase (falling edge, coarse reset) | 83 fC | 28 fC |
+| Rest of the low phase (settling) | 67 fC | 37 fC |
+| First 3 ns of the high phase | 70 fC | 13 fC |
+| Rest of the high phase (window close, parking) | 21 fC | 27 fC |
+| Phase block share | in the column | 39 fC |
+| Total | 241 fC | 144 fC |
+
+The redesign's deck is benches/sa_charge.sp (`make sa-charge`). The first cut's figures come from the same stimulus on the first cut's cells (commit c96e283) with its own column ports; that run was not kept.
+
+After the precharge change of the start-up entry below (precharge from the window close while park holds node a at vss), the energy bench at tt gave 4.28 pJ (sequencer 0.37, sense amplifiers and phase block 2.96, rest 0.94 pJ; `signoff sim energy --corner tt`, schematic), so the row is unmet again and stays in signoff/pending. The likely cause, not yet confirmed by a run, is that node a is now pulled to vss in every cycle and auto-zero must lift it back to mid-rail through the coupling capacitor. A park that cuts the tails instead of moving node a is the next step.
 
 ## Energy bench lost convergence after the row-decoder update
 With the final row decoder the energy bench stopped at tt with "timestep too small" on the reset pin of the gate-level sequencer, 31 ns into the run, at reltol=1e-3.
@@ -36,3 +51,36 @@ The energy deck now runs at reltol=1e-4, which costs about 7 CPU minutes and giv
 ## Goals could not read bench figures
 Bounds on the robust trip, the coupled step and the leakage droop were first written as [[goal]] entries on bench figures, which the sign-off cannot see, so the goals check stopped with an error.
 They are now rows of the project's own configuration: trip_robust_floor, disturb_step and window_leakage.
+
+## Mid-rail switches do not conduct at ss, 1.0 V, -40 C
+The redesigned amplifier first reused the first cut's transmission-gate switches (PMOS 1 um, NMOS 0.3 um). At ss, 1.0 V, -40 C both switch devices see about 0.5 V of gate drive at a mid-rail node, which is their threshold there. A DC run of the first switch with 20 mV across it gave 19 nA at ss (about 1 MOhm) against 1.4 uA at tt. Node a then still moved 4 mV at the end of a 20 ns low phase, and x and a differed by 13 to 30 mV.
+Switches three times as wide cut the offset but moved the fast trip to 175 to 184 mV, above its window, by charge injection. The first switch is now 1.5 um and 0.45 um, which raises the fast trip at fs above 125 mV. The slow settling at ss is not fixed (see the start-up entry below).
+
+## Tail limiter slows ss more than the devices do
+With the stage tails mirrored 1:1 from a reference of 3 uA at tt, the same deck at ss settled node a in about 16 ns after a read. The reference falls to about 1.8 uA at ss, close to the stage's own current at its trip, so the tails still shape the bias there. Replacing both tails by shorts settled a in 3.8 ns at ss with 8 um and 4 um first-stage devices. Tails four times wider settled it in 5.8 ns but would draw 12 uA per stage at tt. The tails stay 1:1 with the reference, because the read energy at tt cannot carry the wider ones.
+
+## Operating point lost at ss
+The first netlist of the redesign found no operating point at ss, 1.0 V, -40 C. Two causes were found by removing parts one at a time: the middle node of each series step pair had only capacitors on it while the step line was idle, and the latch that remembers an opened window had no reset in standby, so it had two solutions. Each pair middle is now held at vss by its own device whenever its step line is low (the stepz line, which never overlaps a step edge), and the window latch is held clear while sa_en is low. The deck then converged in 2.6 s of CPU.
+
+## Bias lines start slowly on wake-up
+The tail gates of 16 columns load the shared vbn and vbp lines. With a 3 uA reference and 0.5 um by 0.5 um tails, vbp took about 10 ns to settle at tt after sa_en rose, and node a followed it. Three changes were made: the tails shrank to 0.4 um by 0.2 um (PMOS 0.8 um), a five-gate pulse drives both lines past their levels when sa_en rises, and the reference runs at 6 uA into diodes twice the tail size. Start-up from standby at tt went from 10.5 ns to 5.1 ns (one-column deck with the tail gates of 15 more columns).
+
+## Auto-zero start-up still over 5 ns away from ff
+The redesigned amplifier settles node a to 2 mV in 3.3 ns at ff, but from standby it takes 5.1 ns at tt, 5.8 ns at fs, 7.6 ns at sf and 7.4 ns at ss (one-column development deck with the tail loads of 15 more columns, /tmp runs not kept, numbers from its log). The remaining time at tt and fs is the bias lines settling after the wake-up pulse, and at ss and sf the near-threshold stages. Attempts on the redesign, each at the corners named:
+1. Switches three times as wide (ss): no faster, fast trip out of its window.
+2. First-stage devices doubled (8 um and 4 um) with wider switches (ss): no faster with the tails in place.
+3. Wake-up pulse, smaller tails and a 6 uA reference (all five corners): tt 10.5 to 5.1 ns, ss 13.2 to 7.4 ns.
+4. Precharge started at window close while park holds a at vss, so the bitline's return no longer lifts a above its trip during auto-zero (startup bench, `signoff sim`): leaving a read of 0 went from 9.78 to under 5.6 ns at tt and from 29.85 to 15.87 ns at ss. Leaving standby is 5.55 ns at tt and 7.9 ns at ss.
+5. Second-stage switches three times as wide, and second-stage devices doubled (startup bench at ss and tt, copies of the cells): 14.4 ns and 15.0 ns at ss, 5.56 ns at tt, so they were not kept.
+The row stays in signoff/pending with these figures. A reference whose current rises at slow corners (for example a threshold-referenced source, I = Vgs/R) would let the tails stand aside at ss without more current at tt, and is the next step.
+
+## Window droop counts the first stage's kickback as leakage
+With its reference taken after the trip step, the window_leakage row reads 55.8 mV at fs, 125 C and 31.0 mV at ss, -40 C (disturb bench, `signoff sim` at each corner, schematic), against 10 mV. At ss, -40 C the cells leak almost nothing, so most of the droop is not leakage. Saved nodes of the fs run (a copy of the signoff deck with more nodes saved, run outside the sign-off and not kept) show node a falling from 0.878 V to 0.784 V while x, the first stage's output, slews from 0.55 V to 0.07 V in a read of ones; the bitline follows a through the coupling capacitor. The swing of x reaches a through the gate-drain capacitance of M1 and M2. A DC run of one bit cell and of the precharge device at fs, 125 C with the bitline at 1.15 V (outside the sign-off, not kept) gave 1.4 nA per cell holding 0 and 17 nA through the precharge device, about 40 nA for the column, which is under 1 mV per ns on the bitline.
+At ff, 1.32 V, 125 C the row reads 71.7 mV and at tt 32.6 mV (`signoff sim disturb` at tt, ss, ff and sf). The kickback moves a and the bitline together, and node a keeps its charge, so it should reverse when x comes back to its trip and leave the trip point where it was; the trip bench measures the trip with the same kickback present. No run has separated the two yet. The row still counts it, and stays unmet in signoff/pending until the bench separates the two (for example by the droop with the worst data less the droop with no leaking cell, at the same corner) or the first stage is neutralised. Nothing has been changed for it yet.
+
+## Faster integration failed the function bench at ss, sf and fs
+The fast settings first used trap with TMAX 1 ns and xtrtol 7. At tt, function_fast gave 0 errors in 15.7 CPU minutes against 40.8 with the tight settings (gear, TMAX 0.2 ns), but at fs it stopped at 876 ns with "timestep too small" on the inner node of a kit buffer at a sequencer output. With gear, TMAX 1 ns and xtrtol 7 it passed at fs (0 errors, 18.9 CPU minutes against 35.8 tight, every read word equal), at ff and in robust mode at fs, but stopped the same way at ss (639 ns, a kit buffer) and sf (1296 ns, the row decoder's replica). Gear with TMAX 1 ns and no xtrtol stopped at ss too (796 ns), so the long step, not xtrtol, is the cause. Gear with TMAX 0.5 ns and xtrtol 7 passed at ss with 0 errors in 24.7 CPU minutes; it is the fast setting that CI uses. Each run was `signoff sim function_fast` (or function_robust) on a copy of the project with METHOD=fast, with up to eight runs sharing the machine, so the CPU times are those of a loaded machine. Not every corner and mode has been run with the final fast setting outside CI (DR-27).
+
+## Model misses reads of 1 at ss
+The model took only the read of 0 (wordline, bitline to the trip, amplifier, output). In the redesign a read of 1 is the slower one at ss: the output stage opens 3.51 ns after CLK, and DOUT rises 0.96 ns later, at 4.46 ns, while a read of 0 completes at 4.07 ns (model bench at ss, 1.0 V, 125 C, `signoff sim model --corner ss`, schematic). model_access was 16.9 and 17.3% at ss against 15%.
+The model now takes the slower of a read of 0 and a read of 1, the latter as the output stage's opening or y rising after the trip step, whichever is later, plus t_out. That gives 16.2 and 17.3%: t_out is timed on a falling DOUT (0.17 ns), but at ss DOUT rises 0.96 ns after the output stage opens, because y is still rising through the output stage's threshold. The row stays in signoff/pending; a t_out for the rising DOUT from a block run is the next step.
