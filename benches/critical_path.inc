@@ -40,8 +40,8 @@ XPLonn vss open_n vss vss sg13_lv_nmos w=2.25u l=0.13u
 XPLpk vss park vss vss sg13_lv_nmos w=7.5u l=0.13u
 XPLpkn vdd park_n vdd vdd sg13_lv_pmos w=4.5u l=0.13u
 XPLpre vdd pre_n vdd vdd sg13_lv_pmos w=15u l=0.13u
-XPLvbn vss vbn vss vss sg13_lv_nmos w=4.95u l=0.2u
-XPLvbp vdd vbp vdd vdd sg13_lv_pmos w=9.9u l=0.2u
+XPLvbn vss vbn vss vss sg13_lv_nmos w=9.9u l=0.4u
+XPLvbp vdd vbp vdd vdd sg13_lv_pmos w=19.8u l=0.4u
 * the step pairs of 15 columns, 3.2 fF each into their held inputs
 XPLsf stepf vss cparasitic c=47f
 XPLsr stepr vss cparasitic c=47f

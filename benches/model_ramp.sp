@@ -5,17 +5,21 @@ Santrip model block run, sense amplifier on a bitline ramped at the cell rate
 {{params}}
 
 * supplies and pins, reads of 1 at tr1 and tr3 set DOUT high before
-* reads of 0 at tr2 (fast) and tr4 (robust)
+* reads of 0 at tr2 (fast) and tr4 (robust); the reads of 1 at tr3 (fast)
+* and tr5 (robust) time DOUT rising behind the amplifier alone, because
+* the window opens 0.5 ns after each edge
 vdd vdd 0 {vdd}
 vsa vddsa 0 {vdd}
 vss vss 0 0
-.param tr2={tr1+20n} tr3={tr1+40n} tr4={tr1+60n} high=10n
+.param tr2={tr1+20n} tr3={tr1+40n} tr4={tr1+60n} tr5={tr1+80n} high=10n
 vclk clk_s 0 pwl(0 0 {tr1} 0 {tr1+0.1n} {vdd} {tr1+high} {vdd} {tr1+high+0.1n} 0 {tr2} 0 {tr2+0.1n} {vdd} {tr2+high} {vdd} {tr2+high+0.1n} 0
-+ {tr3} 0 {tr3+0.1n} {vdd} {tr3+high} {vdd} {tr3+high+0.1n} 0 {tr4} 0 {tr4+0.1n} {vdd})
++ {tr3} 0 {tr3+0.1n} {vdd} {tr3+high} {vdd} {tr3+high+0.1n} 0 {tr4} 0 {tr4+0.1n} {vdd} {tr4+high} {vdd} {tr4+high+0.1n} 0
++ {tr5} 0 {tr5+0.1n} {vdd})
 vsae sa_en_s 0 pwl(0 0 2n 0 2.1n {vdd})
 vmode mode_s 0 pwl(0 0 {tr3+high+2n} 0 {tr3+high+2.1n} {vdd})
 vwin win_s 0 pwl(0 0 {tr1+0.5n} 0 {tr1+0.6n} {vdd} {tr1+high} {vdd} {tr1+high+0.1n} 0 {tr2+0.5n} 0 {tr2+0.6n} {vdd} {tr2+high} {vdd} {tr2+high+0.1n} 0
-+ {tr3+0.5n} 0 {tr3+0.6n} {vdd} {tr3+high} {vdd} {tr3+high+0.1n} 0 {tr4+0.5n} 0 {tr4+0.6n} {vdd})
++ {tr3+0.5n} 0 {tr3+0.6n} {vdd} {tr3+high} {vdd} {tr3+high+0.1n} 0 {tr4+0.5n} 0 {tr4+0.6n} {vdd} {tr4+high} {vdd} {tr4+high+0.1n} 0
++ {tr5+0.5n} 0 {tr5+0.6n} {vdd})
 xbclk clk clk_s vdd vss sg13g2_buf_4
 xbsae sa_en sa_en_s vdd vss sg13g2_buf_4
 xbmode mode mode_s vdd vss sg13g2_buf_4
@@ -23,7 +27,8 @@ xbwin win win_s vdd vss sg13g2_buf_4
 
 * cell current less leakage from one wordline delay after the read-0 edges,
 * fading out below 0.1 V as the read stack leaves saturation
-vrmp ramp 0 pwl(0 0 {tr2+t_start} 0 {tr2+t_start+50p} {i_fast} {tr2+high} {i_fast} {tr2+high+50p} 0 {tr4+t_start} 0 {tr4+t_start+50p} {i_robust})
+vrmp ramp 0 pwl(0 0 {tr2+t_start} 0 {tr2+t_start+50p} {i_fast} {tr2+high} {i_fast} {tr2+high+50p} 0 {tr4+t_start} 0 {tr4+t_start+50p} {i_robust}
++ {tr4+high} {i_robust} {tr4+high+50p} 0)
 brmp xcol.rbl vss i=v(ramp)*(1-exp(-max(v(xcol.rbl),0)/0.1))
 
 * phase block, its read enable low
@@ -39,7 +44,7 @@ xcwd dout vss cparasitic c=5f
 * start from the initial conditions, because the operating point of this deck
 * fails at ss, -40 C. sa_en keeps the sense amplifier parked for the first 2 ns.
 .option method=gear reltol=1e-4
-.tran 10p {tr4+5n} uic
+.tran 10p {tr5+6n} uic
 .save v(clk) v(xcol.rbl) v(xcol.xsa.o) v(dout)
 
 .control

@@ -23,36 +23,36 @@ XBrwl0 rwl0 rwl_go vdd vss sg13g2_buf_4
 * tail gates of the other 15 columns on the reference lines
 * Drains sit at the source rail, as in a parked column, so every gate
 * shows its whole channel capacitance while the reference starts.
-XTN1 vss vbn vss vss sg13_lv_nmos w=0.33u l=0.2u
-XTN2 vss vbn vss vss sg13_lv_nmos w=0.33u l=0.2u
-XTN3 vss vbn vss vss sg13_lv_nmos w=0.33u l=0.2u
-XTN4 vss vbn vss vss sg13_lv_nmos w=0.33u l=0.2u
-XTN5 vss vbn vss vss sg13_lv_nmos w=0.33u l=0.2u
-XTN6 vss vbn vss vss sg13_lv_nmos w=0.33u l=0.2u
-XTN7 vss vbn vss vss sg13_lv_nmos w=0.33u l=0.2u
-XTN8 vss vbn vss vss sg13_lv_nmos w=0.33u l=0.2u
-XTN9 vss vbn vss vss sg13_lv_nmos w=0.33u l=0.2u
-XTN10 vss vbn vss vss sg13_lv_nmos w=0.33u l=0.2u
-XTN11 vss vbn vss vss sg13_lv_nmos w=0.33u l=0.2u
-XTN12 vss vbn vss vss sg13_lv_nmos w=0.33u l=0.2u
-XTN13 vss vbn vss vss sg13_lv_nmos w=0.33u l=0.2u
-XTN14 vss vbn vss vss sg13_lv_nmos w=0.33u l=0.2u
-XTN15 vss vbn vss vss sg13_lv_nmos w=0.33u l=0.2u
-XTP1 vddsa vbp vddsa vddsa sg13_lv_pmos w=0.66u l=0.2u
-XTP2 vddsa vbp vddsa vddsa sg13_lv_pmos w=0.66u l=0.2u
-XTP3 vddsa vbp vddsa vddsa sg13_lv_pmos w=0.66u l=0.2u
-XTP4 vddsa vbp vddsa vddsa sg13_lv_pmos w=0.66u l=0.2u
-XTP5 vddsa vbp vddsa vddsa sg13_lv_pmos w=0.66u l=0.2u
-XTP6 vddsa vbp vddsa vddsa sg13_lv_pmos w=0.66u l=0.2u
-XTP7 vddsa vbp vddsa vddsa sg13_lv_pmos w=0.66u l=0.2u
-XTP8 vddsa vbp vddsa vddsa sg13_lv_pmos w=0.66u l=0.2u
-XTP9 vddsa vbp vddsa vddsa sg13_lv_pmos w=0.66u l=0.2u
-XTP10 vddsa vbp vddsa vddsa sg13_lv_pmos w=0.66u l=0.2u
-XTP11 vddsa vbp vddsa vddsa sg13_lv_pmos w=0.66u l=0.2u
-XTP12 vddsa vbp vddsa vddsa sg13_lv_pmos w=0.66u l=0.2u
-XTP13 vddsa vbp vddsa vddsa sg13_lv_pmos w=0.66u l=0.2u
-XTP14 vddsa vbp vddsa vddsa sg13_lv_pmos w=0.66u l=0.2u
-XTP15 vddsa vbp vddsa vddsa sg13_lv_pmos w=0.66u l=0.2u
+XTN1 vss vbn vss vss sg13_lv_nmos w=0.66u l=0.4u
+XTN2 vss vbn vss vss sg13_lv_nmos w=0.66u l=0.4u
+XTN3 vss vbn vss vss sg13_lv_nmos w=0.66u l=0.4u
+XTN4 vss vbn vss vss sg13_lv_nmos w=0.66u l=0.4u
+XTN5 vss vbn vss vss sg13_lv_nmos w=0.66u l=0.4u
+XTN6 vss vbn vss vss sg13_lv_nmos w=0.66u l=0.4u
+XTN7 vss vbn vss vss sg13_lv_nmos w=0.66u l=0.4u
+XTN8 vss vbn vss vss sg13_lv_nmos w=0.66u l=0.4u
+XTN9 vss vbn vss vss sg13_lv_nmos w=0.66u l=0.4u
+XTN10 vss vbn vss vss sg13_lv_nmos w=0.66u l=0.4u
+XTN11 vss vbn vss vss sg13_lv_nmos w=0.66u l=0.4u
+XTN12 vss vbn vss vss sg13_lv_nmos w=0.66u l=0.4u
+XTN13 vss vbn vss vss sg13_lv_nmos w=0.66u l=0.4u
+XTN14 vss vbn vss vss sg13_lv_nmos w=0.66u l=0.4u
+XTN15 vss vbn vss vss sg13_lv_nmos w=0.66u l=0.4u
+XTP1 vddsa vbp vddsa vddsa sg13_lv_pmos w=1.32u l=0.4u
+XTP2 vddsa vbp vddsa vddsa sg13_lv_pmos w=1.32u l=0.4u
+XTP3 vddsa vbp vddsa vddsa sg13_lv_pmos w=1.32u l=0.4u
+XTP4 vddsa vbp vddsa vddsa sg13_lv_pmos w=1.32u l=0.4u
+XTP5 vddsa vbp vddsa vddsa sg13_lv_pmos w=1.32u l=0.4u
+XTP6 vddsa vbp vddsa vddsa sg13_lv_pmos w=1.32u l=0.4u
+XTP7 vddsa vbp vddsa vddsa sg13_lv_pmos w=1.32u l=0.4u
+XTP8 vddsa vbp vddsa vddsa sg13_lv_pmos w=1.32u l=0.4u
+XTP9 vddsa vbp vddsa vddsa sg13_lv_pmos w=1.32u l=0.4u
+XTP10 vddsa vbp vddsa vddsa sg13_lv_pmos w=1.32u l=0.4u
+XTP11 vddsa vbp vddsa vddsa sg13_lv_pmos w=1.32u l=0.4u
+XTP12 vddsa vbp vddsa vddsa sg13_lv_pmos w=1.32u l=0.4u
+XTP13 vddsa vbp vddsa vddsa sg13_lv_pmos w=1.32u l=0.4u
+XTP14 vddsa vbp vddsa vddsa sg13_lv_pmos w=1.32u l=0.4u
+XTP15 vddsa vbp vddsa vddsa sg13_lv_pmos w=1.32u l=0.4u
 
 * column, cell 0 holds a 0 for the read
 XWR vss vss wbl wblb vdd vss santrip_write

@@ -34,15 +34,28 @@ xcwire dout vss cparasitic c=5f
 
 .control
 run
-* trip measured on y once the step has settled, referred to the precharged bitline
+* trip measured on y at its last fall before the clock falls, referred to
+* the precharged bitline. At ss y leaves mid-rail slowly after the step,
+* and the regeneration edge can dip it through half a few ns earlier.
 let half = v(vdd)[0]/2
 meas tran rbl_pre_fast find v(xcol.rbl) at=22n
-meas tran rbl_fire_fast find v(xcol.rbl) when v(xcol.xsa.y)=half fall=1 from=24n
+meas tran rbl_fire_fast find v(xcol.rbl) when v(xcol.xsa.y)=half fall=last from=22n to=42n
 meas tran rbl_pre_robust find v(xcol.rbl) at=62n
-meas tran rbl_fire_robust find v(xcol.rbl) when v(xcol.xsa.y)=half fall=1 from=64n
+meas tran rbl_fire_robust find v(xcol.rbl) when v(xcol.xsa.y)=half fall=last from=62n
+* y must have fallen for good by the end of each search, or no trip is printed
+meas tran y_end_fast find v(xcol.xsa.y) at=41.9n
+meas tran y_end_robust find v(xcol.xsa.y) at=99.9n
 let fast_mv = 1000*(rbl_pre_fast - rbl_fire_fast)
 let robust_mv = 1000*(rbl_pre_robust - rbl_fire_robust)
-echo "fast_mv = $&fast_mv"
-echo "robust_mv = $&robust_mv"
+if y_end_fast lt half
+  echo "fast_mv = $&fast_mv"
+else
+  echo "trip: y is still high at 41.9 ns, so the fast trip was not reached"
+end
+if y_end_robust lt half
+  echo "robust_mv = $&robust_mv"
+else
+  echo "trip: y is still high at 99.9 ns, so the robust trip was not reached"
+end
 .endc
 .end

@@ -111,25 +111,45 @@ if read1_robust2 lt half
   let wrong = wrong + 1
 end
 
-* find each trip on y, referred to the precharged bitline
+* find each trip on y at its last fall before the clock falls, referred to
+* the precharged bitline; the regeneration edge can dip y through half
+* earlier while it leaves mid-rail
 meas tran pre_fast1 find v(xcol.rbl) at=51.9n
-meas tran fire_fast1 when v(xcol.xsa.y)=half fall=1 from=54n
-meas tran level_fast1 find v(xcol.rbl) when v(xcol.xsa.y)=half fall=1 from=54n
+meas tran fire_fast1 when v(xcol.xsa.y)=half fall=last from=52n to=76.9n
+meas tran level_fast1 find v(xcol.rbl) when v(xcol.xsa.y)=half fall=last from=52n to=76.9n
 meas tran pre_fast2 find v(xcol.rbl) at=126.9n
-meas tran fire_fast2 when v(xcol.xsa.y)=half fall=1 from=129n
-meas tran level_fast2 find v(xcol.rbl) when v(xcol.xsa.y)=half fall=1 from=129n
+meas tran fire_fast2 when v(xcol.xsa.y)=half fall=last from=127n to=151.9n
+meas tran level_fast2 find v(xcol.rbl) when v(xcol.xsa.y)=half fall=last from=127n to=151.9n
 meas tran pre_robust1 find v(xcol.rbl) at=201.9n
-meas tran fire_robust1 when v(xcol.xsa.y)=half fall=1 from=204n
-meas tran level_robust1 find v(xcol.rbl) when v(xcol.xsa.y)=half fall=1 from=204n
+meas tran fire_robust1 when v(xcol.xsa.y)=half fall=last from=202n to=236.9n
+meas tran level_robust1 find v(xcol.rbl) when v(xcol.xsa.y)=half fall=last from=202n to=236.9n
 meas tran pre_robust2 find v(xcol.rbl) at=286.9n
-meas tran fire_robust2 when v(xcol.xsa.y)=half fall=1 from=289n
-meas tran level_robust2 find v(xcol.rbl) when v(xcol.xsa.y)=half fall=1 from=289n
+meas tran fire_robust2 when v(xcol.xsa.y)=half fall=last from=287n to=321.9n
+meas tran level_robust2 find v(xcol.rbl) when v(xcol.xsa.y)=half fall=last from=287n to=321.9n
 
 * refuse a trip that the window close forced
 let late_fast1 = fire_fast1 gt 76.4n
 let late_fast2 = fire_fast2 gt 151.4n
 let late_robust1 = fire_robust1 gt 236.4n
 let late_robust2 = fire_robust2 gt 321.4n
+* and one that left y high at the end of its search, since the last fall
+* found there was then a dip, not the trip
+meas tran yend_fast1 find v(xcol.xsa.y) at=76.3n
+if yend_fast1 gt half
+  let late_fast1 = 1
+end
+meas tran yend_fast2 find v(xcol.xsa.y) at=151.3n
+if yend_fast2 gt half
+  let late_fast2 = 1
+end
+meas tran yend_robust1 find v(xcol.xsa.y) at=236.3n
+if yend_robust1 gt half
+  let late_robust1 = 1
+end
+meas tran yend_robust2 find v(xcol.xsa.y) at=321.3n
+if yend_robust2 gt half
+  let late_robust2 = 1
+end
 
 * print each trip found, then the shift once every read and trip is sound
 let fast_after1_mv = 1000*(pre_fast1 - level_fast1)

@@ -105,10 +105,10 @@ XRW2 rwl_q rwl_go vdd vss santrip_inv
 * tail reference, on while the macro is enabled
 XREN rtop sa_en_n vdd vdd sg13_lv_pmos w=1u l=0.13u $ enable, small drop at 6 uA
 XRREF rtop vbn vss rhigh w=0.5u l=44u $ 120 kOhm sets 6 uA at tt, 1.2 V, more than the tails, so the lines settle fast
-XRDN vbn vbn vss vss sg13_lv_nmos w=0.8u l=0.2u $ diode, 2.4 times the first-stage tail
+XRDN vbn vbn vss vss sg13_lv_nmos w=1.6u l=0.4u $ diode, 2.4 times the first-stage tail at the same length
 XROFFN vbn sa_en_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds the tails off in standby
-XRMN vbp vbn vss vss sg13_lv_nmos w=0.8u l=0.2u $ mirror into the PMOS diode, 6 uA
-XRDP vbp vbp vdd vdd sg13_lv_pmos w=1.6u l=0.2u $ diode, 2.4 times the second-stage tail
+XRMN vbp vbn vss vss sg13_lv_nmos w=1.6u l=0.4u $ mirror into the PMOS diode, 6 uA
+XRDP vbp vbp vdd vdd sg13_lv_pmos w=3.2u l=0.4u $ diode, 2.4 times the second-stage tail at the same length
 XROFFP vbp sa_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ holds the tails off in standby
 
 * kick both bias lines past their levels when the macro wakes

@@ -21,7 +21,7 @@ XRR mr stepz vss vss sg13_lv_nmos w=0.15u l=0.5u $ long channel, as XRF
 * first stage, NMOS side limited by the tail
 XM1 x a vdd vdd sg13_lv_pmos w=4u l=0.13u $ sized for about 0.7 uA at its trip at ss, 1.0 V, -40 C
 XM2 x a t1 vss sg13_lv_nmos w=2u l=0.13u $ half the PMOS width puts the unlimited trip near mid-rail
-XT1 t1 vbn vss vss sg13_lv_nmos w=0.33u l=0.2u $ 0.42 of the reference diode, 2.5 uA at tt, small so the bias line settles fast
+XT1 t1 vbn vss vss sg13_lv_nmos w=0.66u l=0.4u $ 0.42 of the reference diode, 2.5 uA at tt; four times the area of 0.33/0.2, whose mismatch gave a 16 mV robust trip sigma at ss
 
 * first auto-zero switch, PMOS main device
 XS1P a az_n x vdd sg13_lv_pmos w=1.5u l=0.13u $ main device, its charge lifts a when it opens and sets the fast trip above 125 mV at fs
@@ -32,7 +32,7 @@ XC2 x b cap_cmim w=2u l=2u $ one unit against about 4 fF of second-stage gate
 
 * second stage, PMOS side limited by the tail
 XM3 y b t2 vdd sg13_lv_pmos w=2u l=0.13u $ half the first stage, its offset is divided by the first-stage gain
-XT2 t2 vbp vdd vdd sg13_lv_pmos w=0.66u l=0.2u $ 0.42 of the reference diode, 2.5 uA at tt, the read energy allows no more
+XT2 t2 vbp vdd vdd sg13_lv_pmos w=1.32u l=0.4u $ 0.42 of the reference diode, 2.5 uA at tt; four times the area of 0.66/0.2, for matching as XT1
 XM4 y b vss vss sg13_lv_nmos w=1u l=0.13u $ unlimited, pulls y down at full strength on a read of 0
 
 * second auto-zero switch, NMOS main device

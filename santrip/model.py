@@ -32,6 +32,8 @@ TRIP_GUARD = 2 * NS
 SLOPE_POINTS = (0.2, 0.8)
 # The ramp deck reads 1, 0 (fast), 1, 0 (robust), so DOUT always falls on a read of 0
 RAMP_CYCLES = (1, 3)
+# Reads of 1 of the ramp run that follow a read of 0, fast and robust
+ONE_CYCLES = (2, 4)
 # Instants of the current deck, whose sources step at 1 ns and 2 ns
 LEAK_AT = 0.9 * NS
 READ_AT = {"fast": 1.9 * NS, "robust": 2.9 * NS}
@@ -75,14 +77,15 @@ def access_time(t_wl, c_rbl_cc, v_trip, i_read, i_leak, t_sa, t_out):
     return t_wl + c_rbl_cc * v_trip / (i_read - i_leak) + t_sa + t_out
 
 
-def access_time_one(t_open, t_clock, t_high, t_out):
-    """t_access,1 = max(t_open, t_clock + t_high) + t_out
+def access_time_one(t_open, t_out, t_clock, t_one):
+    """t_access,1 = max(t_open + t_out, t_clock + t_one)
 
-    A read of 1 leaves the bitline up, so DOUT follows whichever comes last:
-    the output stage opening, or the amplifier's output y rising after the
-    trip step (t_high after the column clock, which lags CLK by t_clock).
+    A read of 1 leaves the bitline up, so DOUT rises behind whichever comes
+    last: the output stage opening (t_open after CLK, then t_out), or the
+    amplifier driving y and the output stage up after the trip step (t_one
+    after the column clock, which lags CLK by t_clock).
     """
-    return max(t_open, t_clock + t_high) + t_out
+    return max(t_open + t_out, t_clock + t_one)
 
 
 def error_rate(v_trip, v_dist, v_leak, v_share, sigma_trip, sigma_noise):
@@ -171,7 +174,6 @@ class TripPoint:
     v_trip: float
     rise: float
     fire: float
-    y_high: float
 
 
 def trip_points(traces, vdd, count):
@@ -188,13 +190,7 @@ def trip_points(traces, vdd, count):
         v_trip = v_pre - waves.value_at(traces.time, traces["xcol.rbl"], fire)
         if not 0 < v_trip < vdd:
             raise ModelError(f"{traces.path}: trip of {v_trip * 1e3:.1f} mV at {rise / NS:.3f} ns is not inside the supply")
-        # y rises after the trip step, as in a read of 1; 0 if it is high already
-        if waves.value_at(traces.time, traces["xcol.xsa.y"], rise) > vdd / 2:
-            y_high = 0.0
-        else:
-            y_high = _crossing(traces, "xcol.xsa.y", vdd / 2, "rise", rise, fire,
-                               f"{traces.path}, cycle at {rise / NS:.3f} ns") - rise
-        found.append(TripPoint(v_pre, v_trip, rise, fire, y_high))
+        found.append(TripPoint(v_pre, v_trip, rise, fire))
     return found
 
 
@@ -233,6 +229,15 @@ def ramp_response(traces, vdd, v_trip, cycle):
     driver = _crossing(traces, "xcol.xsa.o", vdd / 2, "rise", crossing, fall, what)
     dout = _crossing(traces, "dout", vdd / 2, "fall", driver, fall, what)
     return Ramp(v_pre, driver - crossing, dout - driver, crossing)
+
+
+def one_response(traces, vdd, cycle):
+    """Time one read of 1 of the ramp run that follows a read of 0: column clock to DOUT rising (t_one)."""
+    rise, fall = clock_edges(traces, vdd, cycle + 1)[cycle]
+    what = f"{traces.path}, cycle at {rise / NS:.3f} ns"
+    if waves.value_at(traces.time, traces["dout"], rise) > vdd / 2:
+        raise ModelError(f"{what}: DOUT is already high at the clock edge, so the read before was no 0")
+    return _crossing(traces, "dout", vdd / 2, "rise", rise, fall, what) - rise
 
 
 @dataclass
@@ -523,8 +528,7 @@ def run_model(setup):
     v_trip = {mode: trip[mode].v_trip for mode in MODES}
     clock_delay = trip["fast"].rise - FIRST_EDGE
     print(f"model: V_pre {trip['fast'].v_pre:.4f} V, V_trip fast {v_trip['fast'] * 1e3:.1f} mV, "
-          f"robust {v_trip['robust'] * 1e3:.1f} mV; y high {trip['fast'].y_high / NS:.3f} ns (fast) and "
-          f"{trip['robust'].y_high / NS:.3f} ns (robust) after the column clock")
+          f"robust {v_trip['robust'] * 1e3:.1f} mV")
 
     # Transistor-level access path
     stimulus = ROOT / "build" / "access" / "stimulus.inc"
@@ -578,15 +582,17 @@ def run_model(setup):
                             tr1=FIRST_EDGE, t_start=clock_delay + path.wordline_offset), nominal),
         ["time", "clk", "xcol.rbl", "xcol.xsa.o", "dout"])
     ramp = {mode: ramp_response(ramp_traces, vdd, v_trip[mode], cycle) for cycle, mode in zip(RAMP_CYCLES, MODES)}
+    t_one = {mode: one_response(ramp_traces, vdd, cycle) for cycle, mode in zip(ONE_CYCLES, MODES)}
     for mode in MODES:
-        print(f"model: {mode} t_sa {ramp[mode].t_sa / NS:.3f} ns, t_out {ramp[mode].t_out / NS:.3f} ns")
+        print(f"model: {mode} t_sa {ramp[mode].t_sa / NS:.3f} ns, t_out {ramp[mode].t_out / NS:.3f} ns, "
+              f"t_one {t_one[mode] / NS:.3f} ns (column clock to DOUT rising in a read of 1)")
 
     # Model access time, the slower of a read of 0 and a read of 1
     model = {}
     for mode in MODES:
         zero = access_time(path.t_wl[mode], capacitance[mode], v_trip[mode], currents.read[mode],
                            currents.leak, ramp[mode].t_sa, ramp[mode].t_out)
-        one = access_time_one(path.t_open[mode], path.t_clock[mode], trip[mode].y_high, ramp[mode].t_out)
+        one = access_time_one(path.t_open[mode], ramp[mode].t_out, path.t_clock[mode], t_one[mode])
         model[mode] = max(zero, one)
         print(f"model: {mode} read of 0 {zero / NS:.3f} ns, read of 1 {one / NS:.3f} ns")
     error_pct, worst = access_error_pct(model, path.transistor)

@@ -211,7 +211,7 @@ def test_garbled_noise_spectrum_fails(tmp_path, text, message):
 def trip_run(fire_ns=(30.0, 70.0)):
     # 20 mV/ns from 23 ns and from 63 ns, node a following by 0.8
     rbl = [(0.0, 1.0), (23 * NS, 1.0), (40 * NS, 1.0 - 0.02 * 17), (62 * NS, 1.0), (63 * NS, 1.0), (100 * NS, 1.0 - 0.02 * 37)]
-    # y sits at 0.4 V in auto-zero and crosses half the supply 1.5 ns after each edge
+    # y sits at 0.4 V in auto-zero and rises after each edge
     node_a = [(time, 0.5 + 0.8 * (value - 1.0)) for time, value in rbl]
     y = [(0.0, 0.4)]
     for rise, fire in zip((22.0, 62.0), fire_ns):
@@ -229,8 +229,6 @@ def test_trip_points_on_known_ramps():
     assert fast.fire == pytest.approx(30 * NS)
     assert fast.v_trip == pytest.approx(0.140, rel=1e-6)
     assert robust.v_trip == pytest.approx(0.140, rel=1e-6)
-    assert fast.y_high == pytest.approx(1.5 * NS, abs=0.01 * NS)
-    assert robust.y_high == pytest.approx(1.5 * NS, abs=0.01 * NS)
 
 
 def test_charge_per_volt_on_known_ramp():
@@ -279,6 +277,22 @@ def test_ramp_response_on_known_waveforms():
     assert found.crossing == pytest.approx(11.1 * NS, rel=1e-9)
     assert found.t_sa == pytest.approx(0.5 * NS, rel=1e-6)
     assert found.t_out == pytest.approx(0.15 * NS, rel=1e-6)
+
+
+def one_run(dout_high_before=False):
+    # DOUT rises 2.4 ns after the clock edge at 10 ns
+    low = 1.0 if dout_high_before else 0.0
+    dout = [(0.0, low), (12.35 * NS, low), (12.45 * NS, 1.0), (20 * NS, 1.0)]
+    return traces({"clk": clock(10 * NS), "dout": dout}, step=0.001 * NS, end=20 * NS)
+
+
+def test_read_of_one_on_known_waveform():
+    assert model.one_response(one_run(), VDD, 0) == pytest.approx(2.4 * NS, rel=1e-6)
+
+
+def test_read_of_one_after_no_read_of_zero_fails():
+    with pytest.raises(ModelError, match="already high"):
+        model.one_response(one_run(dout_high_before=True), VDD, 0)
 
 
 def test_ramp_with_the_driver_input_already_high_fails():
@@ -402,9 +416,9 @@ def test_access_path_without_a_read_of_1_in_a_mode_fails(tmp_path):
 
 
 def test_read_of_one_waits_for_the_output_stage():
-    # the output stage opens last, then y rises last
-    assert model.access_time_one(1.8 * NS, 0.8 * NS, 0.5 * NS, 0.2 * NS) == pytest.approx(2.0 * NS)
-    assert model.access_time_one(1.8 * NS, 0.8 * NS, 1.5 * NS, 0.2 * NS) == pytest.approx(2.5 * NS)
+    # the output stage opens last, then the amplifier is last
+    assert model.access_time_one(1.8 * NS, 0.2 * NS, 0.8 * NS, 1.0 * NS) == pytest.approx(2.0 * NS)
+    assert model.access_time_one(1.8 * NS, 0.2 * NS, 0.8 * NS, 1.5 * NS) == pytest.approx(2.3 * NS)
 
 
 def test_access_path_without_a_read_of_0_in_a_mode_fails(tmp_path):

@@ -27,7 +27,7 @@ Three changes were tried outside the sign-off, each run at all five corners with
 None of them meets 5 ns at every corner, so the first cut stays and the row stays in signoff/pending with its best figure. A bias that keeps the limited and full-strength trips equal by construction, such as a replica-biased tail, is the next step.
 
 ## Read energy over the limit
-The first cut gave 5.60 pJ per checkerboard read at tt against 4 pJ, 4.23 pJ of it in the sense amplifiers. The redesign takes the bias only through the tails (2.5 uA per stage at tt), parks the amplifier once the read window closes, and shares the phase logic of the 16 columns in one block. The energy bench at tt then gave 4.05 pJ with 3 uA tails and a 3 uA reference, 4.01 pJ with a 6 uA reference, 3.93 pJ back at 3 uA, 3.78 pJ with 3 uA and 2.5 uA tails, and 3.88 pJ with the 6 uA reference and 2.5 uA tails that were kept (sequencer 0.37 pJ, sense amplifiers and phase block 2.55 pJ, rest 0.95 pJ; energy deck run on a copy of the cells, outside the sign-off).
+The first cut gave 5.60 pJ per checkerboard read at tt against 4 pJ, 4.23 pJ of it in the sense amplifiers. The redesign takes the bias only through the tails (2.5 uA per stage at tt), parks the amplifier once the read window closes, and shares the phase logic of the 16 columns in one block. The energy bench at tt then gave 4.05 pJ with 3 uA tails and a 3 uA reference, 4.01 pJ with a 6 uA reference, 3.93 pJ back at 3 uA, 3.78 pJ with 3 uA and 2.5 uA tails, and 3.88 pJ with the 6 uA reference and 2.5 uA tails that were kept (sequencer 0.37 pJ, sense amplifiers and phase block 2.55 pJ, rest 0.95 pJ; energy deck run on a copy of the cells, outside the sign-off; those runs were not kept).
 
 Charge drawn from the sense-amplifier supply by one column in a read of 1 at tt, 1.2 V, 27 C, 50 MHz, window closing 6 ns after the rising edge (one-column deck at tt; the first cut's phase logic sat in the column and is included in its figures, the new phase block is counted apart, its 620 fC per cycle shared by 16 columns):
 
@@ -53,17 +53,17 @@ Bounds on the robust trip, the coupled step and the leakage droop were first wri
 They are now rows of the project's own configuration: trip_robust_floor, disturb_step and window_leakage.
 
 ## Mid-rail switches do not conduct at ss, 1.0 V, -40 C
-The redesigned amplifier first reused the first cut's transmission-gate switches (PMOS 1 um, NMOS 0.3 um). At ss, 1.0 V, -40 C both switch devices see about 0.5 V of gate drive at a mid-rail node, which is their threshold there. A DC run of the first switch with 20 mV across it gave 19 nA at ss (about 1 MOhm) against 1.4 uA at tt. Node a then still moved 4 mV at the end of a 20 ns low phase, and x and a differed by 13 to 30 mV.
+The redesigned amplifier first reused the first cut's transmission-gate switches (PMOS 1 um, NMOS 0.3 um). At ss, 1.0 V, -40 C both switch devices see about 0.5 V of gate drive at a mid-rail node, which is their threshold there. A DC run of the first switch with 20 mV across it (a development deck that was not kept) gave 19 nA at ss (about 1 MOhm) against 1.4 uA at tt. Node a then still moved 4 mV at the end of a 20 ns low phase, and x and a differed by 13 to 30 mV.
 Switches three times as wide cut the offset but moved the fast trip to 175 to 184 mV, above its window, by charge injection. The first switch is now 1.5 um and 0.45 um, which raises the fast trip at fs above 125 mV. The slow settling at ss is not fixed (see the start-up entry below).
 
 ## Tail limiter slows ss more than the devices do
-With the stage tails mirrored 1:1 from a reference of 3 uA at tt, the same deck at ss settled node a in about 16 ns after a read. The reference falls to about 1.8 uA at ss, close to the stage's own current at its trip, so the tails still shape the bias there. Replacing both tails by shorts settled a in 3.8 ns at ss with 8 um and 4 um first-stage devices. Tails four times wider settled it in 5.8 ns but would draw 12 uA per stage at tt. The tails stay 1:1 with the reference, because the read energy at tt cannot carry the wider ones.
+With the stage tails mirrored 1:1 from a reference of 3 uA at tt, the one-column development deck at ss (not kept) settled node a in about 16 ns after a read. The reference falls to about 1.8 uA at ss, close to the stage's own current at its trip, so the tails still shape the bias there. Replacing both tails by shorts settled a in 3.8 ns at ss with 8 um and 4 um first-stage devices. Tails four times wider settled it in 5.8 ns but would draw 12 uA per stage at tt. The tails stay 1:1 with the reference, because the read energy at tt cannot carry the wider ones.
 
 ## Operating point lost at ss
 The first netlist of the redesign found no operating point at ss, 1.0 V, -40 C. Two causes were found by removing parts one at a time: the middle node of each series step pair had only capacitors on it while the step line was idle, and the latch that remembers an opened window had no reset in standby, so it had two solutions. Each pair middle is now held at vss by its own device whenever its step line is low (the stepz line, which never overlaps a step edge), and the window latch is held clear while sa_en is low. The deck then converged in 2.6 s of CPU.
 
 ## Bias lines start slowly on wake-up
-The tail gates of 16 columns load the shared vbn and vbp lines. With a 3 uA reference and 0.5 um by 0.5 um tails, vbp took about 10 ns to settle at tt after sa_en rose, and node a followed it. Three changes were made: the tails shrank to 0.4 um by 0.2 um (PMOS 0.8 um), a five-gate pulse drives both lines past their levels when sa_en rises, and the reference runs at 6 uA into diodes twice the tail size. Start-up from standby at tt went from 10.5 ns to 5.1 ns (one-column deck with the tail gates of 15 more columns).
+The tail gates of 16 columns load the shared vbn and vbp lines. With a 3 uA reference and 0.5 um by 0.5 um tails, vbp took about 10 ns to settle at tt after sa_en rose, and node a followed it. Three changes were made: the tails shrank to 0.4 um by 0.2 um (PMOS 0.8 um), a five-gate pulse drives both lines past their levels when sa_en rises, and the reference runs at 6 uA into diodes twice the tail size. Start-up from standby at tt went from 10.5 ns to 5.1 ns (one-column development deck with the tail gates of 15 more columns, not kept).
 
 ## Auto-zero start-up still over 5 ns away from ff
 The redesigned amplifier settles node a to 2 mV in 3.3 ns at ff, but from standby it takes 5.1 ns at tt, 5.8 ns at fs, 7.6 ns at sf and 7.4 ns at ss (one-column development deck with the tail loads of 15 more columns, /tmp runs not kept, numbers from its log). The remaining time at tt and fs is the bias lines settling after the wake-up pulse, and at ss and sf the near-threshold stages. Attempts on the redesign, each at the corners named:
@@ -71,7 +71,8 @@ The redesigned amplifier settles node a to 2 mV in 3.3 ns at ff, but from standb
 2. First-stage devices doubled (8 um and 4 um) with wider switches (ss): no faster with the tails in place.
 3. Wake-up pulse, smaller tails and a 6 uA reference (all five corners): tt 10.5 to 5.1 ns, ss 13.2 to 7.4 ns.
 4. Precharge started at window close while park holds a at vss, so the bitline's return no longer lifts a above its trip during auto-zero (startup bench, `signoff sim`): leaving a read of 0 went from 9.78 to under 5.6 ns at tt and from 29.85 to 15.87 ns at ss. Leaving standby is 5.55 ns at tt and 7.9 ns at ss.
-5. Second-stage switches three times as wide, and second-stage devices doubled (startup bench at ss and tt, copies of the cells): 14.4 ns and 15.0 ns at ss, 5.56 ns at tt, so they were not kept.
+5. Second-stage switches three times as wide, and second-stage devices doubled (startup bench at ss and tt on copies of the cells, not kept): 14.4 ns and 15.0 ns at ss, 5.56 ns at tt, so they were not kept.
+6. Tails and reference devices at four times the area, for matching (see the trip sigma entry below; startup bench at every corner, `signoff sim`): 13.3 ns at ss, 4.1 ns at best.
 The row stays in signoff/pending with these figures. A reference whose current rises at slow corners (for example a threshold-referenced source, I = Vgs/R) would let the tails stand aside at ss without more current at tt, and is the next step.
 
 ## Window droop counts the first stage's kickback as leakage
@@ -84,3 +85,7 @@ The fast settings first used trap with TMAX 1 ns and xtrtol 7. At tt, function_f
 ## Model misses reads of 1 at ss
 The model took only the read of 0 (wordline, bitline to the trip, amplifier, output). In the redesign a read of 1 is the slower one at ss: the output stage opens 3.51 ns after CLK, and DOUT rises 0.96 ns later, at 4.46 ns, while a read of 0 completes at 4.07 ns (model bench at ss, 1.0 V, 125 C, `signoff sim model --corner ss`, schematic). model_access was 16.9 and 17.3% at ss against 15%.
 The model now takes the slower of a read of 0 and a read of 1, the latter as the output stage's opening or y rising after the trip step, whichever is later, plus t_out. That gives 16.2 and 17.3%: t_out is timed on a falling DOUT (0.17 ns), but at ss DOUT rises 0.96 ns after the output stage opens, because y is still rising through the output stage's threshold. The row stays in signoff/pending; a t_out for the rising DOUT from a block run is the next step.
+
+## Trip sigma at ss: false trips, then tail mismatch
+The first clean-clone sign-off of the redesign failed trip_sigma_fast (63.5 mV) and trip_sigma_robust (195 mV) at ss, 1.0 V, -40 C. Eight of the 30 samples printed negative trips: at ss, y leaves mid-rail slowly after the trip step, and the regeneration edge dipped it through half the supply 2 to 3 ns after the clock edge, where the trip bench started looking for y's first fall (saved nodes of sample 1 in a copy of its deck, not kept). The trip and trip-history decks now take y's last fall before the clock falls, and print no trip when y is still high at the end of the search.
+That left 6.4 mV (fast) and 16.5 mV (robust) at ss (`signoff sim trip --corner ss`): sample 28 tripped at 337 mV in robust mode against about 265 mV for the others, with a first stage that barely moved after the step. Its tails, 0.33 um by 0.2 um and 0.66 um by 0.2 um, near weak inversion at ss, vary the stage current by tens of percent. Tails and reference devices of the same ratio at twice the width and twice the length (four times the area) gave 4.5 and 6.8 mV at ss, 282 mV for sample 28, and the phase margin, trip floor, history shift, disturb and access rows stayed met at every corner (`signoff sim` of trip, startup, stability, trip_history, disturb and access at every corner). Start-up at ss went from 15.9 to 13.3 ns. The read energy at tt rose from 4.28 to 4.49 pJ (`signoff sim energy --corner tt`), which is not explained yet; it stays in signoff/pending.
