@@ -19,12 +19,12 @@ Findings of the first review
      - Sense-amplifier nodes float toward a rail in standby, and a current-limited inverter slews too slowly to start up in 5 ns.
      - high
      - Every node is parked at a rail in standby and after each read (a at VSS, b at VDD). The redesign has one tail-limited bias state from the end of auto-zero through detection (DR-13).
-     - startup bench (benches/startup.sp) from standby and from the state a read of 0 leaves, at every corner: 5.55 ns at tt and 15.87 ns at ss (`signoff sim startup`); unmet, in signoff/pending with five attempts in doc/failures.md. The trip after a read of 0 and after a read of 1 in both modes is the trip_history bench (DR-18).
+     - startup bench (benches/startup.sp) from standby and from the state a read of 0 leaves, at every corner: 13.3 ns at ss, over 5 ns at four corners (`signoff sim startup` at every corner); unmet, in signoff/pending with six attempts in doc/failures.md. The trip after a read of 0 and after a read of 1 in both modes is the trip_history bench (DR-18).
    * - DR-2
      - A fast read of 0 at ss slews X and Y through 2 uA limiters and misses 6 ns.
      - high
      - Stage devices sized for ss, tails mirrored from one reference; the access bench saves X, Y and RBL.
-     - access bench at ss, 1.0 V: 4.53 ns fast and 4.71 ns robust at -40 C, 4.47 and 4.63 ns at 125 C (`signoff sim access --corner ss`), against 6 ns. The model's ramp deck times the amplifier alone from the bitline trip to the DOUT driver: 0.52 to 0.53 ns at ss. The tail currents are not saved.
+     - access bench at ss, 1.0 V: 4.41 ns fast and 4.47 ns robust at -40 C (`signoff sim access` at every corner), against 6 ns; every corner in the README. The model's ramp deck times the amplifier alone from the bitline trip to the DOUT driver. The tail currents are not saved.
    * - DR-3
      - The falling edge after a read of 0 pushes current through the coupling capacitor and can flip the output before hold closes.
      - high
@@ -94,7 +94,7 @@ Cases of the second reading
    * - 2
      - Auto-zero stores the trip of a limited inverter but sensing uses the unlimited one.
      - high
-     - The redesign has one bias state from the end of auto-zero through detection in both stages (DR-13, DR-19). Trip spread: trip_sigma_fast and trip_sigma_robust, 30 fixed-seed samples at tt and ss (`signoff run`, README).
+     - The redesign has one bias state from the end of auto-zero through detection in both stages (DR-13, DR-19). Trip spread: trip_sigma_fast and trip_sigma_robust, 30 fixed-seed samples at tt and ss (`signoff run`, README). The first sign-off of the redesign showed false trips and one weak sample at ss; both were mended (doc/failures.md).
    * - 3
      - Robust mode can pass with little margin for trip spread, and the step size is printed but not bounded.
      - medium
@@ -120,7 +120,7 @@ Findings of the review of the first cut
      - Auto-zero at ss does not settle, coarse and fine trips differ, start-up misses 5 ns.
      - high
      - One tail-limited bias state from the end of auto-zero through detection (cells/santrip_sense.spice), tails mirrored from one reference in the shared phase block.
-     - startup bench at every corner from standby and from a read of 0: unmet at ss (15.87 ns), in signoff/pending. trip_history bench (50 MHz, a read of 0 then of 1 and the reverse, then a stretched high phase with the slow ramp): shift 0.005 mV at fs (`signoff sim trip_history --corner fs`); every corner in `signoff run` against the project's row trip_history_shift (at most 1 mV).
+     - startup bench at every corner from standby and from a read of 0: unmet at ss (13.3 ns), in signoff/pending. trip_history bench (50 MHz, a read of 0 then of 1 and the reverse, then a stretched high phase with the slow ramp): shift 0.005 mV at fs (`signoff sim trip_history --corner fs`); every corner in `signoff run` against the project's row trip_history_shift (at most 1 mV).
    * - DR-14
      - Read energy 5.60 pJ at tt, 4.23 pJ in the sense amplifiers.
      - high
@@ -140,12 +140,12 @@ Findings of the review of the first cut
      - The order at the rising edge rests on gate counts.
      - medium
      - The read wordline's enable is rwl_en AND az_n inside the phase block (rwl_go), so RWL waits for the auto-zero release line that reaches the columns.
-     - The access bench prints both margins and the project's rows rwl_after_release and rwl_after_precharge hold them above 0: 1.16 and 1.02 ns at fs, -40 C (`signoff sim access --corner fs`), 0.55 to 1.48 ns at the crossings (doc/crossings.md).
+     - The access bench prints both margins and the project's rows rwl_after_release and rwl_after_precharge hold them above 0: 0.80 to 1.55 ns at every corner (`signoff sim access` at every corner), 0.55 to 1.48 ns at the crossings before the tails grew (doc/crossings.md).
    * - DR-18
      - The trip bench misses the history term.
      - medium
      - Trip at 50 MHz after a 0 and after a 1, in a deck of its own without mismatch samples.
-     - As DR-13. At the crossing ff, 1.32 V, 125 C with wcs passives the shift is 1.19 mV against 1 mV (doc/crossings.md); listed in signoff/pending.
+     - As DR-13. At the crossing ff, 1.32 V, 125 C with wcs passives the shift was 1.19 mV against 1 mV, with the smaller tails (doc/crossings.md); listed in signoff/pending.
    * - DR-19
      - The second stage is auto-zeroed through its limiter and senses at full strength.
      - low
@@ -155,7 +155,7 @@ Findings of the review of the first cut
      - The function result tips with the integrator at fs in robust mode.
      - high
      - The redesign of DR-13; the fast settings keep gear.
-     - At tt, function_fast gave 0 errors with trap, TMAX 1 ns and xtrtol 7 in 15.7 CPU minutes; at fs the same settings stopped with "timestep too small" (doc/failures.md), so the fast settings are now gear with TMAX 1 ns and xtrtol 7. Results of both settings in the README.
+     - At tt, function_fast gave 0 errors with trap, TMAX 1 ns and xtrtol 7 in 15.7 CPU minutes; at fs the same settings stopped with "timestep too small", and gear with TMAX 1 ns stopped the same way at ss and sf (doc/failures.md). The fast settings are now gear, TMAX 0.5 ns and xtrtol 7. Results of each setting in the README.
    * - DR-21
      - The whole sign-off took 589 CPU minutes.
      - high
@@ -174,8 +174,8 @@ Findings of the review of the first cut
    * - DR-24
      - One bias state cannot reach 4 ns at ss with the first cut's stages.
      - high
-     - First stage 4 um PMOS over 2 um NMOS with a one-sided NMOS tail, second stage with a one-sided PMOS tail, both mirrored from a 6 uA reference with a wake-up pulse.
-     - startup at ss is 15.87 ns, unmet (DR-13). energy at tt: README.
+     - First stage 4 um PMOS over 2 um NMOS with a one-sided NMOS tail, second stage with a one-sided PMOS tail, both mirrored from a 6 uA reference with a wake-up pulse; tails of 0.66/0.4 um and 1.32/0.4 um for matching at ss.
+     - startup at ss is 13.3 ns, unmet (DR-13). energy at tt: README.
    * - DR-25
      - Three whole steps cannot fit in the read window at fs.
      - medium

@@ -112,7 +112,7 @@ The tests and the whole sign-off:
 
 `make test` runs pytest, then `signoff run signoff/santrip.toml` with one job for each core (`SIGNOFF_JOBS` overrides it). The `signoff` command is a tool that the project needs and does not ship; it must be on the PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The whole-macro decks (function, access and the model's access path) take their integration settings from build/method.inc, which `make all` copies from benches/method_fast.inc or benches/method_tight.inc as `METHOD` says. CI uses the default, fast: gear, reltol 1e-3, TMAX 0.5 ns and xtrtol 7. Tight is gear, reltol 1e-3 and TMAX 0.2 ns (`make all METHOD=tight`). Every run prints the settings it used on a line that starts with `method:`, and `.ci/run` prints the one it builds. `make function-methods` runs both function benches at every corner, fs first, once with each setting, and writes the errors, the reads that differ from the tight run and the CPU time of every run to build/function_methods/methods.md. It takes about ten CPU hours and is not part of CI; it has not been run in full (see Integration settings below).
+The whole-macro decks (function, access and the model's access path) take their integration settings from build/method.inc, which `make all` copies from benches/method_fast.inc or benches/method_tight.inc as `METHOD` says. CI uses the default, fast: gear, reltol 1e-3, TMAX 0.2 ns and xtrtol 7. Tight is gear, reltol 1e-3 and TMAX 0.2 ns (`make all METHOD=tight`). Every run prints the settings it used on a line that starts with `method:`, and `.ci/run` prints the one it builds. `make function-methods` runs both function benches at every corner, fs first, once with each setting, and writes the errors, the reads that differ from the tight run and the CPU time of every run to build/function_methods/methods.md. It takes about ten CPU hours and is not part of CI; it has not been run in full (see Integration settings below).
 
 Other targets: `make all` builds the sequencer simulation, its gate-level netlist, the bench stimuli and build/method.inc, and `make trip-corners` runs the trip bench without mismatch at every corner at 1.0 and 1.32 V. The sequencer's own checks run alone with `make -f rtl/rtl.mk sequencer-bench`, `sequencer-reset` and `sequencer-flow`.
 
@@ -134,9 +134,10 @@ Function runs of 2026-12-22 with each setting, each `signoff sim` on a copy of t
 | function_fast | ff | gear, TMAX 1 ns, xtrtol 7 | 0 | no tight run | 20.7 |
 | function_fast | ss | gear, TMAX 1 ns, xtrtol 7 | stopped at 639 ns, timestep too small | | |
 | function_fast | ss | gear, TMAX 1 ns | stopped at 796 ns, timestep too small | | |
-| function_fast | ss | gear, TMAX 0.5 ns, xtrtol 7 (fast, as CI runs) | 0 | no tight run finished (stopped at its 40-minute time-out) | 24.7 |
+| function_fast | ss | gear, TMAX 0.5 ns, xtrtol 7 | 0 | no tight run finished (stopped at its 40-minute time-out) | 24.7 |
 | function_fast | sf | gear, TMAX 1 ns, xtrtol 7 | stopped at 1296 ns, timestep too small | | |
-| function_fast | sf | gear, TMAX 0.5 ns, xtrtol 7 (fast, as CI runs) | 0 | no tight run | 25.4 |
+| function_fast | sf | gear, TMAX 0.5 ns, xtrtol 7 | 0 | no tight run | 25.4 |
+| function_fast | sf | gear, TMAX 0.5 ns, xtrtol 7, after the tails grew (clean-clone `.ci/run`) | stopped at 556 ns, timestep too small | | |
 
 The read data did not change in any run that finished. The remaining corners and modes with the final fast setting are run by CI itself (README results), and the tight setting has not been run at ss, ff and sf or in robust mode; `make function-methods` does both.
 

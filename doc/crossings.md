@@ -10,7 +10,7 @@
 | ff_wcs | ff | 1.32 V | 125 C | wcs |
 | ss_bcs | ss | 1.0 V | -40 C | bcs |
 
-Results from the run of 2026-12-22 on the schematic (21 CPU minutes, 2 jobs), as `make crossings` printed them:
+Results from the run of 2026-12-22 on the schematic (21 CPU minutes, 2 jobs), as `make crossings` printed them. That run used the sense-amplifier tails of 0.33/0.2 um and 0.66/0.2 um, before they grew to four times the area (doc/failures.md); it has not been repeated since.
 
 | Bench | Row | Limit | ff_1v0_hot | ss_1v32_hot | fs_1v32_cold | ff_wcs | ss_bcs | Status |
 |---|---|---|---|---|---|---|---|---|

@@ -80,11 +80,14 @@ With its reference taken after the trip step, the window_leakage row reads 55.8 
 At ff, 1.32 V, 125 C the row reads 71.7 mV and at tt 32.6 mV (`signoff sim disturb` at tt, ss, ff and sf). The kickback moves a and the bitline together, and node a keeps its charge, so it should reverse when x comes back to its trip and leave the trip point where it was; the trip bench measures the trip with the same kickback present. No run has separated the two yet. The row still counts it, and stays unmet in signoff/pending until the bench separates the two (for example by the droop with the worst data less the droop with no leaking cell, at the same corner) or the first stage is neutralised. Nothing has been changed for it yet.
 
 ## Faster integration failed the function bench at ss, sf and fs
-The fast settings first used trap with TMAX 1 ns and xtrtol 7. At tt, function_fast gave 0 errors in 15.7 CPU minutes against 40.8 with the tight settings (gear, TMAX 0.2 ns), but at fs it stopped at 876 ns with "timestep too small" on the inner node of a kit buffer at a sequencer output. With gear, TMAX 1 ns and xtrtol 7 it passed at fs (0 errors, 18.9 CPU minutes against 35.8 tight, every read word equal), at ff and in robust mode at fs, but stopped the same way at ss (639 ns, a kit buffer) and sf (1296 ns, the row decoder's replica). Gear with TMAX 1 ns and no xtrtol stopped at ss too (796 ns), so the long step, not xtrtol, is the cause. Gear with TMAX 0.5 ns and xtrtol 7 passed at ss with 0 errors in 24.7 CPU minutes; it is the fast setting that CI uses. Each run was `signoff sim function_fast` (or function_robust) on a copy of the project with METHOD=fast, with up to eight runs sharing the machine, so the CPU times are those of a loaded machine. Not every corner and mode has been run with the final fast setting outside CI (DR-27).
+The fast settings first used trap with TMAX 1 ns and xtrtol 7. At tt, function_fast gave 0 errors in 15.7 CPU minutes against 40.8 with the tight settings (gear, TMAX 0.2 ns), but at fs it stopped at 876 ns with "timestep too small" on the inner node of a kit buffer at a sequencer output. With gear, TMAX 1 ns and xtrtol 7 it passed at fs (0 errors, 18.9 CPU minutes against 35.8 tight, every read word equal), at ff and in robust mode at fs, but stopped the same way at ss (639 ns, a kit buffer) and sf (1296 ns, the row decoder's replica). Gear with TMAX 1 ns and no xtrtol stopped at ss too (796 ns), so the long step, not xtrtol, is the cause. Gear with TMAX 0.5 ns and xtrtol 7 passed at ss and sf with 0 errors in 24.7 and 25.4 CPU minutes, but after the tails grew (trip sigma entry below) it stopped at sf in the clean-clone sign-off, at 556 ns, on the same kit buffer. The fast setting that CI uses is now gear with TMAX 0.2 ns, as the tight one, with xtrtol 7 added; no run of it had finished when it was chosen, and CI's own runs are its first. Each run was `signoff sim function_fast` (or function_robust) on a copy of the project with METHOD=fast, with up to eight runs sharing the machine, so the CPU times are those of a loaded machine. Not every corner and mode has been run with the final fast setting outside CI (DR-27).
 
 ## Model misses reads of 1 at ss
 The model took only the read of 0 (wordline, bitline to the trip, amplifier, output). In the redesign a read of 1 is the slower one at ss: the output stage opens 3.51 ns after CLK, and DOUT rises 0.96 ns later, at 4.46 ns, while a read of 0 completes at 4.07 ns (model bench at ss, 1.0 V, 125 C, `signoff sim model --corner ss`, schematic). model_access was 16.9 and 17.3% at ss against 15%.
-The model now takes the slower of a read of 0 and a read of 1, the latter as the output stage's opening or y rising after the trip step, whichever is later, plus t_out. That gives 16.2 and 17.3%: t_out is timed on a falling DOUT (0.17 ns), but at ss DOUT rises 0.96 ns after the output stage opens, because y is still rising through the output stage's threshold. The row stays in signoff/pending; a t_out for the rising DOUT from a block run is the next step.
+Two read-of-1 terms were tried, each with the model bench at the corners named:
+1. The output stage's opening, or y crossing half the supply after the trip step in the trip deck, whichever is later, plus t_out (ss): 16.2 and 17.3%, because at ss DOUT rises 0.96 ns after the output stage opens while y climbs slowly through the output stage's threshold.
+2. The opening plus t_out, or the column clock plus t_one, whichever is later, with t_one timed in a fifth cycle of the ramp deck, a read of 1 after a read of 0 with the window opened early (every corner, with the larger tails of the trip sigma entry below, `signoff sim model`): 5.6 to 17.7%, within 15% at ss now, but 16.6% at tt and 17.7% at sf, both at -40 C. There DOUT rises 0.7 ns after the output stage opens in the access bench, while t_one says the amplifier is ready 0.1 ns before it opens, so the read of 1 in the access bench is slower than the ramp deck's for a reason not found yet.
+The row stays in signoff/pending with the second term, which the model now uses.
 
 ## Trip sigma at ss: false trips, then tail mismatch
 The first clean-clone sign-off of the redesign failed trip_sigma_fast (63.5 mV) and trip_sigma_robust (195 mV) at ss, 1.0 V, -40 C. Eight of the 30 samples printed negative trips: at ss, y leaves mid-rail slowly after the trip step, and the regeneration edge dipped it through half the supply 2 to 3 ns after the clock edge, where the trip bench started looking for y's first fall (saved nodes of sample 1 in a copy of its deck, not kept). The trip and trip-history decks now take y's last fall before the clock falls, and print no trip when y is still high at the end of the search.
