@@ -5,8 +5,9 @@ CONFIG := signoff/santrip.toml
 
 SIGNOFF_JOBS ?= $(shell nproc)
 
-# Integration of the whole-macro decks, tight or fast; CI runs fast
-METHOD ?= fast
+# Integration of the whole-macro decks, tight or fast; CI runs tight, because
+# fast stopped a function run at sf (doc/failures.md)
+METHOD ?= tight
 METHODS_JOBS ?= 2
 
 .PHONY: all function function-methods test signoff clean trip-corners hold-high method FORCE

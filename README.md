@@ -25,34 +25,34 @@ Santrip is a 16-word by 16-bit SRAM macro on IHP SG13G2 (sg13_lv devices, one su
 
 ## Results
 
-Every figure below is from the schematic (transistor-level SPICE with estimated wire loads) or from the model, as marked, and names the run that made it. No layout has been drawn yet, so no figure is extracted. `signoff run` means the whole sign-off of signoff/santrip.toml in the clean-clone `.ci/run` of 2026-12-22 (below); `signoff sim BENCH` means that bench alone at the corners named, run on 2026-12-22 on the same circuits.
+Every figure below is from the schematic (transistor-level SPICE with estimated wire loads) or from the model, as marked, and names the run that made it. No layout has been drawn yet, so no figure is extracted. `signoff run` means the whole sign-off of signoff/santrip.toml in the last clean-clone `.ci/run` of 2026-12-22, commit 6cc0f49, which ran the whole-macro decks with the fast settings (gear, TMAX 0.2 ns, xtrtol 7) and ended SIGNOFF FAIL because function_robust stopped at sf (below); `signoff sim BENCH` means that bench alone at the corners named, run on 2026-12-22 on the same circuits.
 
 | Row | Limit | Result | Source and run |
 |---|---|---|---|
-| function_fast | 0 errors | CI_FUNCTION_FAST | schematic, `signoff run` |
-| function_robust | 0 errors | CI_FUNCTION_ROBUST | schematic, `signoff run` |
-| access_fast | 6 ns at 1.0 V | CI_ACCESS_FAST | schematic, `signoff run`, every corner at -40 and 125 C |
-| access_robust (stretch) | 9 ns at 1.0 V | CI_ACCESS_ROBUST | same run |
-| rwl_after_release, rwl_after_precharge (own rows) | above 0 ns | CI_RWL | same run |
-| disturb_robust | 0 flips | CI_DISTURB | schematic, `signoff run` |
-| disturb_step, disturb_judged (own rows) | at least 120 mV, at least 3 reads | CI_STEP | same run |
-| window_leakage (own row) | at most 10 mV | CI_LEAK, unmet: the figure counts the first stage's kickback (doc/failures.md) | same run |
-| trip_robust_floor (own row) | at least 202 mV at 1.0 V | CI_FLOOR | schematic, `signoff run` |
-| trip_history_shift (own row) | at most 1 mV | CI_HISTORY | schematic, `signoff run`, trip_history deck without mismatch |
-| trip_sigma_fast | 12 mV | CI_SIGMA_FAST | schematic, `signoff run`, 30 fixed-seed samples at 1.0 V, -40 C |
-| trip_sigma_robust | 12 mV | CI_SIGMA_ROBUST | same runs |
-| read_energy | 4 pJ | CI_ENERGY | schematic, `signoff run` at tt |
-| standby_current | 50 uA | CI_STANDBY | schematic, `signoff run` at ff |
-| autozero_phase_margin | 45 deg | CI_PM | schematic, `signoff run` |
-| autozero_startup | 5 ns | CI_STARTUP | schematic, `signoff run` |
-| model_access | 15% | CI_MODEL | model against schematic, `signoff run`, every corner at -40 and 125 C |
-| model_error_rate (stretch) | 1e-6 | CI_ERROR_RATE | model, same runs |
-| sequencer_bench | 0 failures | CI_SEQ | RTL in Icarus, `signoff run` |
-| sequencer_reset | 0 unknown | CI_RESET | RTL in Icarus, `signoff run` |
-| sequencer setup and hold slack | 0 ns | CI_SLACK | routed sequencer, `signoff run` |
-| sequencer_route | 0 violations | CI_ROUTE | same run |
-| robust_step_on_vss (planted fault) | caught | CI_FAULT1 | `signoff run` |
-| mode_on_rising_edge (planted fault) | caught | CI_FAULT2 | `signoff run` |
+| function_fast | 0 errors | 0 at all five corners | schematic, `signoff run` |
+| function_robust | 0 errors | 0 at tt, ss, ff and fs; at sf the run stopped at 918 ns with "timestep too small" (no value) | schematic, `signoff run` |
+| access_fast | 6 ns at 1.0 V | 2.70 to 4.39 ns, worst at ss, -40 C | schematic, `signoff run`, every corner at -40 and 125 C |
+| access_robust (stretch) | 9 ns at 1.0 V | 2.72 to 4.41 ns, worst at ss, -40 C | same run |
+| rwl_after_release, rwl_after_precharge (own rows) | above 0 ns | 0.91 to 1.55 ns after release, 0.81 to 1.36 ns after precharge | same run |
+| disturb_robust | 0 flips | 0 flips at every corner | schematic, `signoff run` |
+| disturb_step, disturb_judged (own rows) | at least 120 mV, at least 3 reads | 121.2 mV (ff) to 134.9 mV (ss); 3 reads judged at every corner | same run |
+| window_leakage (own row) | at most 10 mV | 34.5 mV (tt) to 71.7 mV (ff), unmet: the figure counts the first stage's kickback (doc/failures.md) | same run |
+| trip_robust_floor (own row) | at least 202 mV at 1.0 V | 213.0 mV (ff) to 253.3 mV (ss) | schematic, `signoff run` |
+| trip_history_shift (own row) | at most 1 mV | 0.003 mV (fs) to 0.28 mV (ff) | schematic, `signoff run`, trip_history deck without mismatch |
+| trip_sigma_fast | 12 mV | 3.28 mV (tt), 4.53 mV (ss) | schematic, `signoff run`, 30 fixed-seed samples at 1.0 V, -40 C |
+| trip_sigma_robust | 12 mV | 3.49 mV (tt), 6.80 mV (ss) | same runs |
+| read_energy | 4 pJ | 4.49 pJ, unmet (sequencer 0.37, sense amplifiers and phase block 3.17, rest 0.94) | schematic, `signoff run` at tt |
+| standby_current | 50 uA | 8.50 uA | schematic, `signoff run` at ff |
+| autozero_phase_margin | 45 deg | 69.6 deg (ss) to 96.2 deg (ff) | schematic, `signoff run` |
+| autozero_startup | 5 ns | 4.12 ns (ff) to 13.3 ns (ss), unmet at four corners | schematic, `signoff run` |
+| model_access | 15% | 5.6% to 17.6%, unmet at sf and tt, -40 C | model against schematic, `signoff run`, every corner at -40 and 125 C |
+| model_error_rate (stretch) | 1e-6 | at most 4.8e-57 (ff, 125 C); below the range of a double, printed as 0, at ss | model, same runs |
+| sequencer_bench | 0 failures | 0 | RTL in Icarus, `signoff run` |
+| sequencer_reset | 0 unknown | 0 | RTL in Icarus, `signoff run` |
+| sequencer setup and hold slack | 0 ns | 3.56 ns and 0.094 ns | routed sequencer, `signoff run` |
+| sequencer_route | 0 violations | 0 | same run |
+| robust_step_on_vss (planted fault) | caught | caught by trip_robust_floor | `signoff run` |
+| mode_on_rising_edge (planted fault) | caught | caught by sequencer_bench | `signoff run` |
 
 The trip point without mismatch, from `make trip-corners` on 2026-12-22 (schematic, each corner at its own temperature):
 
@@ -112,7 +112,7 @@ The tests and the whole sign-off:
 
 `make test` runs pytest, then `signoff run signoff/santrip.toml` with one job for each core (`SIGNOFF_JOBS` overrides it). The `signoff` command is a tool that the project needs and does not ship; it must be on the PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The whole-macro decks (function, access and the model's access path) take their integration settings from build/method.inc, which `make all` copies from benches/method_fast.inc or benches/method_tight.inc as `METHOD` says. CI uses the default, fast: gear, reltol 1e-3, TMAX 0.2 ns and xtrtol 7. Tight is gear, reltol 1e-3 and TMAX 0.2 ns (`make all METHOD=tight`). Every run prints the settings it used on a line that starts with `method:`, and `.ci/run` prints the one it builds. `make function-methods` runs both function benches at every corner, fs first, once with each setting, and writes the errors, the reads that differ from the tight run and the CPU time of every run to build/function_methods/methods.md. It takes about ten CPU hours and is not part of CI; it has not been run in full (see Integration settings below).
+The whole-macro decks (function, access and the model's access path) take their integration settings from build/method.inc, which `make all` copies from benches/method_fast.inc or benches/method_tight.inc as `METHOD` says. CI uses the default, tight: gear, reltol 1e-3 and TMAX 0.2 ns. Fast is the same with xtrtol 7 (`make all METHOD=fast`); it stopped function_robust at sf with "timestep too small" in the last clean-clone run, so CI went back to tight, whose whole run has not been timed yet. Every run prints the settings it used on a line that starts with `method:`, and `.ci/run` prints the one it builds. `make function-methods` runs both function benches at every corner, fs first, once with each setting, and writes the errors, the reads that differ from the tight run and the CPU time of every run to build/function_methods/methods.md. It takes about ten CPU hours and is not part of CI; it has not been run in full (see Integration settings below).
 
 Other targets: `make all` builds the sequencer simulation, its gate-level netlist, the bench stimuli and build/method.inc, and `make trip-corners` runs the trip bench without mismatch at every corner at 1.0 and 1.32 V. The sequencer's own checks run alone with `make -f rtl/rtl.mk sequencer-bench`, `sequencer-reset` and `sequencer-flow`.
 
@@ -138,22 +138,22 @@ Function runs of 2026-12-22 with each setting, each `signoff sim` on a copy of t
 | function_fast | sf | gear, TMAX 1 ns, xtrtol 7 | stopped at 1296 ns, timestep too small | | |
 | function_fast | sf | gear, TMAX 0.5 ns, xtrtol 7 | 0 | no tight run | 25.4 |
 | function_fast | sf | gear, TMAX 0.5 ns, xtrtol 7, after the tails grew (clean-clone `.ci/run`) | stopped at 556 ns, timestep too small | | |
+| function_fast | every corner | gear, TMAX 0.2 ns, xtrtol 7 (clean-clone `.ci/run`, eight at once) | 0 | no tight run | 21.9 to 24.7 |
+| function_robust | tt, ss, ff, fs | gear, TMAX 0.2 ns, xtrtol 7 (same run) | 0 | no tight run | 23.5 to 24.2 |
+| function_robust | sf | gear, TMAX 0.2 ns, xtrtol 7 (same run) | stopped at 918 ns, timestep too small | | |
 
 The read data did not change in any run that finished. The remaining corners and modes with the final fast setting are run by CI itself (README results), and the tight setting has not been run at ss, ff and sf or in robust mode; `make function-methods` does both.
 
 ## Simulation time
 
-The whole-macro decks dominate. A 4-cycle whole-macro transient at ss, 1.0 V, -40 C took 123 s of CPU on one thread, and PSP model evaluation of about 4,500 devices takes 95% of it. Each function run (70 cycles) takes about 46 CPU minutes.
+CPU time of each bench in the last clean-clone `.ci/run` (2026-12-22, commit 6cc0f49, 8 cores, empty HOME, fast settings), summed from ngspice's analysis times and the model's own timing lines; the function runs ran eight at once:
 
-| Bench | CPU time of one run at its slowest corner |
-|---|---|
-| function_fast, function_robust | about 46 min (fs) |
-| model | about 4.5 min, of which 2 to 3 min is the transistor access path |
-| access, disturb | about 3 min |
-| energy | about 7 min |
-| standby | about 5 min |
-| trip | about 16 s for each of 30 samples |
-| startup, stability, rowdec | under 1 min |
-| sequencer_flow | about 1 min on 2 cores |
+| Bench | Runs | CPU minutes in all | Slowest run |
+|---|---|---|---|
+| function_fast | 5 | 117.5 | 24.7 min |
+| function_robust | 5 (one stopped at sf) | 109.4 | 24.2 min |
+| model | 10 | 40.8 | 4.4 min |
+| access | 10 | 12.0 | 1.4 min |
+| energy, standby, trip (30 samples at tt and ss, and one run at each corner), trip_history, disturb, startup, stability, sequencer checks | | not summed separately; the rest of the whole run's CPU time | |
 
-The last whole run, `.ci/run` in a clean clone on 8 cores with an empty HOME, took 78 minutes of wall time and 589 CPU minutes and ended SIGNOFF OPEN, with read_energy and autozero_startup open. That is well over the 240 CPU minutes that the plan budgets. `make test` starts all ten function runs at once (`-j 10`), so that none waits for a second round.
+The whole `.ci/run` took 46.6 minutes of wall time and 315 CPU minutes (user and system time of the run, pytest included), against the 200 that the sign-off must fit, and no function run fits 20 CPU minutes; the budget is open in signoff/pending (cpu-budget). CI now runs the tight settings, whose function runs took 35.8 and 40.8 CPU minutes at fs and tt, so its next run will take longer; it has not been timed. `make test` starts one job for each core (`nproc`).

@@ -14,19 +14,19 @@ The plot shows a read of 1 and then a read of 0 in fast mode at fs, 1.0 V, 125 C
 
 ## Characteristics
 
-All figures are from the schematic; none is extracted, because the column is not drawn yet. "CI" is the whole sign-off in the clean-clone `.ci/run` of 2026-12-22 (README).
+All figures are from the schematic; none is extracted, because the column is not drawn yet. "CI" is the whole sign-off in the last clean-clone `.ci/run` of 2026-12-22, commit 6cc0f49 (README), which ended SIGNOFF FAIL on one function run.
 
 | Parameter | Condition | Value | Source |
 |---|---|---|---|
-| Access time, fast mode | 1.0 V, every corner, -40 and 125 C | DS_ACCESS_FAST | access bench, CI |
-| Access time, robust mode | 1.0 V, every corner, -40 and 125 C | DS_ACCESS_ROBUST | access bench, CI |
+| Access time, fast mode | 1.0 V, every corner, -40 and 125 C | 2.70 to 4.39 ns | access bench, CI |
+| Access time, robust mode | 1.0 V, every corner, -40 and 125 C | 2.72 to 4.41 ns | access bench, CI |
 | Trip point, fast / robust | 1.0 V, every corner, no mismatch | 124.8 to 165.4 mV / 213.8 to 265.5 mV | `make trip-corners` |
-| Trip spread (sigma), fast / robust | tt and ss, 1.0 V, -40 C, 30 samples | DS_SIGMA | trip bench, CI |
-| Disturbance rejection, robust mode | every corner | DS_DISTURB | disturb bench, CI |
-| Auto-zero phase margin | every corner | DS_PM | stability bench, CI |
-| Auto-zero start-up to 2 mV | every corner, from standby and after a read of 0 | DS_STARTUP | startup bench, CI |
-| Read energy per checkerboard word | tt, 1.2 V, 27 C, 50 MHz | DS_ENERGY | energy bench, CI |
-| Standby current | ff, 1.32 V, 125 C | DS_STANDBY | standby bench, CI |
+| Trip spread (sigma), fast / robust | tt and ss, 1.0 V, -40 C, 30 samples | 3.28 / 3.49 mV at tt, 4.53 / 6.80 mV at ss | trip bench, CI |
+| Disturbance rejection, robust mode | every corner | no flip under steps of 121 to 135 mV | disturb bench, CI |
+| Auto-zero phase margin | every corner | 69.6 to 96.2 deg | stability bench, CI |
+| Auto-zero start-up to 2 mV | every corner, from standby and after a read of 0 | 4.12 to 13.3 ns (limit 5 ns, unmet at four corners) | startup bench, CI |
+| Read energy per checkerboard word | tt, 1.2 V, 27 C, 50 MHz | 4.49 pJ (limit 4 pJ, unmet) | energy bench, CI |
+| Standby current | ff, 1.32 V, 125 C | 8.50 uA | standby bench, CI |
 | Area | | not reported, the column is not drawn yet | |
 
 Wake-up from standby is not specified yet: the auto-zero start-up misses 5 ns at some corners (signoff/pending). The model of access time and its agreement with the access bench are in the README (model_access, unmet at ss).
