@@ -155,22 +155,22 @@ Findings of the review of the first cut
      - The function result tips with the integrator at fs in robust mode.
      - high
      - The redesign of DR-13; the fast settings keep gear.
-     - At tt, function_fast gave 0 errors with trap, TMAX 1 ns and xtrtol 7 in 15.7 CPU minutes; at fs the same settings stopped with "timestep too small", and gear with TMAX 1 ns stopped the same way at ss and sf (doc/failures.md). The fast settings are now gear, TMAX 0.5 ns and xtrtol 7. Results of each setting in the README.
+     - At tt, function_fast gave 0 errors with trap, TMAX 1 ns and xtrtol 7 in 15.7 CPU minutes; at fs the same settings stopped with "timestep too small", and gear with TMAX 1 ns stopped the same way at ss and sf (doc/failures.md). Gear with TMAX 0.2 ns and xtrtol 7 then stopped function_robust at sf in the clean-clone run, so CI runs the tight settings again (doc/failures.md). Results of each setting in the README.
    * - DR-21
      - The whole sign-off took 589 CPU minutes.
      - high
      - Shared phase block, digital pins into d_cosim, faster integration in the whole-macro decks.
-     - CPU and wall time of the clean-clone `.ci/run` in the README.
+     - The clean-clone `.ci/run` with the fast settings took 315 CPU minutes and 46.6 minutes on 8 cores, against 200 CPU minutes; open in signoff/pending (cpu-budget). CI now runs the tight settings, which take longer and have not been timed in a whole run.
    * - DR-22
      - A fresh machine lacks pytest, pip refuses the system Python, a bench names a fixed kit path, make test starts 10 jobs.
      - medium
      - .ci/run installs the Debian and Python packages (pip with --break-system-packages) and stops with a message for each tool it cannot install; the README's first commands do the same; the row-decoder bench names $PDK_ROOT; make test takes its job count from nproc.
-     - A clean-clone `.ci/run` with an empty HOME (README).
+     - Clean-clone `.ci/run` runs with an empty HOME on this machine installed the packages and ran to the sign-off's verdict (SIGNOFF FAIL on one function run, README).
    * - DR-23
      - The CPU table was not measured.
      - high
      - Digital pins and xtrtol=7 in the access, disturb and model decks, the trip history in its own deck.
-     - Each bench's CPU time from the clean-clone `.ci/run` in the README.
+     - Each bench's CPU time from the clean-clone `.ci/run` in the README, as far as the logs give it; the short benches were not summed one by one.
    * - DR-24
      - One bias state cannot reach 4 ns at ss with the first cut's stages.
      - high
