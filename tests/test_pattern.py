@@ -328,6 +328,18 @@ def test_vector_file_name_with_a_space_fails(tmp_path):
 
 # ngspice reads the stimulus
 
+def run_readback(ngspice, folder, head, suffix):
+    """Load every pin node NAME+suffix, run 2051 ns in `folder` and write pins.txt there."""
+    deck = head + [f"r_{name} {name}{suffix} 0 100k" for name in PINS]
+    deck += [".control", "set wr_singlescale", "set wr_vecnames", "tran 0.1n 2051n",
+             "wrdata pins.txt " + " ".join(f"v({name}{suffix})" for name in PINS), ".endc", ".end"]
+    (folder / "readback.cir").write_text("\n".join(deck) + "\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    done = subprocess.run([ngspice, "-b", "readback.cir"], cwd=folder, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "error" not in (done.stdout + done.stderr).lower(), done.stdout + done.stderr
+
+
 @pytest.mark.parametrize("vdd", [1.0, 1.32])
 def test_ngspice_reads_stimulus(tmp_path, vdd):
     ngspice = shutil.which("ngspice")
@@ -337,16 +349,8 @@ def test_ngspice_reads_stimulus(tmp_path, vdd):
     pattern.write_stimulus(tmp_path / "stimulus.inc", ops)
 
     # Load every pin and write its trace
-    deck = ["stimulus readback", ".include stimulus.inc", f".param vdd={vdd}"]
-    deck += [f"r_{name} {name}_s 0 100k" for name in PINS]
-    deck += [".control", "set wr_singlescale", "set wr_vecnames", "tran 0.1n 2051n",
-             "wrdata pins.txt " + " ".join(f"v({name}_s)" for name in PINS), ".endc", ".end"]
-    (tmp_path / "readback.cir").write_text("\n".join(deck) + "\n")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     print(f"running ngspice at vdd = {vdd} V")
-    run = subprocess.run([ngspice, "-b", "readback.cir"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    assert run.returncode == 0, run.stdout + run.stderr
-    assert "error" not in (run.stdout + run.stderr).lower(), run.stdout + run.stderr
+    run_readback(ngspice, tmp_path, ["stimulus readback", ".include stimulus.inc", f".param vdd={vdd}"], "_s")
 
     # Decode the traces cycle by cycle
     traces = waves.read(tmp_path / "pins.txt", [f"{name}_s" for name in PINS])
@@ -373,18 +377,11 @@ def test_ngspice_reads_vectors(tmp_path, vdd):
     run = tmp_path / "run"
     run.mkdir()
     nodes = " ".join(f"d_{name}" for name in PINS)
-    deck = ["vector readback", ".include ../build/stimulus.inc", f".param vdd={vdd}",
-            f"Aout [{nodes}] [{' '.join(f'{name}_v' for name in PINS)}] out",
-            f".model out dac_bridge out_low=0 out_high={vdd} input_load=1f t_rise=1p t_fall=1p"]
-    deck += [f"r_{name} {name}_v 0 100k" for name in PINS]
-    deck += [".control", "set wr_singlescale", "set wr_vecnames", "tran 0.1n 2051n",
-             "wrdata pins.txt " + " ".join(f"v({name}_v)" for name in PINS), ".endc", ".end"]
-    (run / "readback.cir").write_text("\n".join(deck) + "\n")
-    (run / ".spiceinit").write_text("set num_threads=1\n")
     print(f"running ngspice on the vectors at vdd = {vdd} V")
-    done = subprocess.run([ngspice, "-b", "readback.cir"], cwd=run, capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0, done.stdout + done.stderr
-    assert "error" not in (done.stdout + done.stderr).lower(), done.stdout + done.stderr
+    run_readback(ngspice, run, ["vector readback", ".include ../build/stimulus.inc", f".param vdd={vdd}",
+                                f"Aout [{nodes}] [{' '.join(f'{name}_v' for name in PINS)}] out",
+                                f".model out dac_bridge out_low=0 out_high={vdd} input_load=1f t_rise=1p t_fall=1p"],
+                 "_v")
 
     # Decode the traces cycle by cycle, and find the first clock edge
     traces = waves.read(run / "pins.txt", [f"{name}_v" for name in PINS])
