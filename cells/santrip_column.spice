@@ -23,11 +23,6 @@ XB13 wwl13 rwl13 wbl wblb rbl vdd vss santrip_bitcell
 XB14 wwl14 rwl14 wbl wblb rbl vdd vss santrip_bitcell
 XB15 wwl15 rwl15 wbl wblb rbl vdd vss santrip_bitcell
 
-* read bitline between static tracks, wire loads from a 40 um column
-XCWR rbl vss cparasitic c=8f
-XCWW wbl vss cparasitic c=8f
-XCWB wblb vss cparasitic c=8f
-
 * precharge and sense amplifier
 XPRE pre_n rbl vdd santrip_precharge
 XSA rbl az az_n stepf stepr stepz reg open open_n park park_n vbn vbp dout vddsa vss santrip_sense
