@@ -12,7 +12,7 @@ METHODS_JOBS ?= 2
 
 .PHONY: all function function-methods test signoff clean trip-corners hold-high method FORCE
 
-all: rtl netlist stimuli method
+all: rtl netlist stimuli method layout
 
 include rtl/rtl.mk
 
@@ -77,6 +77,18 @@ crossings: all
 
 clean:
 	rm -rf build
+
+# Column layout in Magic, from the kit's device generators
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout
+layout: build/layout/santrip_column.gds
+
+build/layout/santrip_column.gds: layout/santrip_column.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep "santrip_column:" build/layout/magic.log
+	@test -s $@ || { echo "Magic wrote no $@" >&2; exit 1; }
 
 # Sense-amplifier charge per phase, one column at tt (outside CI)
 KIT_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models

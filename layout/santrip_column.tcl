@@ -1,0 +1,542 @@
+# Santrip column layout
+
+set top santrip_column
+set outdir build/layout
+units microns
+
+# Round to the 5 nm grid
+proc g {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+
+# Cut of a via with pads on both metals
+set below {via1 m1 via2 m2 via3 m3 via4 m4}
+set above {via1 m2 via2 m3 via3 m4 via4 m5}
+proc via {type x y {padx 0.3} {pady 0.3}} {
+    rect [dict get $::below $type] [expr {$x - $padx / 2}] [expr {$y - $pady / 2}] \
+        [expr {$x + $padx / 2}] [expr {$y + $pady / 2}]
+    rect [dict get $::above $type] [expr {$x - $padx / 2}] [expr {$y - $pady / 2}] \
+        [expr {$x + $padx / 2}] [expr {$y + $pady / 2}]
+    rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Stack from metal 1 up to metal 4, pads long enough for the minimum area
+proc stack {x y} {
+    via via1 $x $y 0.3 0.48
+    via via2 $x $y 0.3 0.48
+    via via3 $x $y 0.3 0.48
+}
+
+proc vline {layer x y1 y2} {
+    rect $layer [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}]
+}
+
+proc label_port {name layer x y} {
+    box values [g [expr {$x - 0.05}]]um [g [expr {$y - 0.05}]]um [g [expr {$x + 0.05}]]um [g [expr {$y + 0.05}]]um
+    label $name c $layer
+    select area label
+    port make [expr {[lsearch $::port_order $name] + 1}]
+    select clear
+}
+
+# Port order of the schematic
+set port_order {}
+for {set i 0} {$i < 16} {incr i} {lappend port_order wwl$i}
+for {set i 0} {$i < 16} {incr i} {lappend port_order rwl$i}
+lappend port_order wbl wblb pre_n az az_n stepf stepr stepz reg open open_n park park_n \
+    vbn vbp dout vdd vddsa vss
+
+# Device cells from the kit's generators
+
+set devices [dict create]
+
+# Draw one device in its own cell and measure its contacts
+proc device_cell {kind w l side} {
+    global devices top
+    set name [string map {. p} "${kind}_w${w}_l${l}_$side"]
+    if {[dict exists $devices $name]} {return $name}
+    if {$side eq "up"} {
+        set gates {topc 1 botc 0}
+    } else {
+        set gates {topc 0 botc 1}
+    }
+    set params [dict merge [sg13g2::sg13_lv_${kind}_defaults] \
+        [list w $w l $l nf 1 m 1 guard 0 viasrc 0 viadrn 0 viagate 0 doports 0] $gates]
+    load $name
+    box values 0 0 0 0
+    sg13g2::sg13_lv_${kind}_draw $params
+    if {$kind eq "nmos"} {set contact ndc} else {set contact pdc}
+    select top cell
+    set bbox [box values]
+    box values -20um -20um 20um 20um
+    select clear
+    select area pc
+    set gate [select bbox]
+    set gx [expr {([lindex $gate 0] + [lindex $gate 2]) / 2.0}]
+    set gy [expr {([lindex $gate 1] + [lindex $gate 3]) / 2.0}]
+    box values -20um -20um ${gx}um 20um
+    select clear
+    select area $contact
+    set left [select bbox]
+    box values ${gx}um -20um 20um 20um
+    select clear
+    select area $contact
+    set right [select bbox]
+    select clear
+    dict set devices $name [dict create bbox $bbox gx $gx gy $gy left $left right $right \
+        l $l side $side]
+    load $top
+    return $name
+}
+
+# Nets of one channel: track heights and the span of their connections
+set tracks [dict create]
+set spans [dict create]
+
+proc span {net x} {
+    global spans
+    if {[dict exists $spans $net]} {
+        lassign [dict get $spans $net] x1 x2
+        dict set spans $net [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+    } else {
+        dict set spans $net [list $x $x]
+    }
+}
+
+# Join a pin to its net: a track in the channel, a link or a rail
+proc join_pin {net x y layer} {
+    global tracks links rails
+    if {[dict exists $links $net]} {
+        dict lappend links $net [list $x $y]
+        return
+    }
+    if {[dict exists $rails $net]} {
+        stack $x $y
+        dict set rails $net $x
+        return
+    }
+    set ty [dict get $tracks $net]
+    if {$layer eq "m2"} {
+        vline m2 $x $y $ty
+        via via2 $x $ty
+    } else {
+        vline m4 $x $y $ty
+        via via3 $x $ty
+    }
+    span $net $x
+}
+
+# Place a device with its bottom (up) or top (down) edge on the row line,
+# and wire its source, gate and drain to the nets given
+proc place {kind w l side x row nets} {
+    global devices
+    set name [device_cell $kind $w $l $side]
+    set info [dict get $devices $name]
+    lassign [dict get $info bbox] bx1 by1 bx2 by2
+    set gx [dict get $info gx]
+    set gy [dict get $info gy]
+    set ox [expr {$x - $gx}]
+    if {$side eq "up"} {
+        set oy [expr {$row - $by1}]
+        set pin [expr {$row - 0.2}]
+        set gpin [expr {$oy + $gy + 0.2}]
+        set layer m2
+    } else {
+        set oy [expr {$row - $by2}]
+        set pin [expr {$row + 0.2}]
+        set gpin [expr {$oy + $gy - 0.2}]
+        set layer m4
+    }
+    box values [g $ox]um [g $oy]um [g $ox]um [g $oy]um
+    getcell $name child 0 0
+
+    if {$l > 0.45} {set reach 0.6} else {set reach 0.5}
+    lassign $nets left gate right
+    foreach contact [list [dict get $info left] [dict get $info right]] net [list $left $right] \
+        sign {-1 1} {
+        lassign $contact cx1 cy1 cx2 cy2
+        set cx [expr {$ox + ($cx1 + $cx2) / 2.0}]
+        set px [expr {$x + $sign * $reach}]
+        if {$side eq "up"} {
+            set cy [expr {$oy + $cy2}]
+        } else {
+            set cy [expr {$oy + $cy1}]
+        }
+        rect m1 [expr {$cx - 0.13}] $pin [expr {$cx + 0.13}] $cy
+        rect m1 [expr {min($cx - 0.13, $px - 0.15)}] [expr {$pin - 0.15}] \
+            [expr {max($cx + 0.13, $px + 0.15)}] [expr {$pin + 0.15}]
+        pin_via $net $px $pin $layer
+    }
+    rect m1 [expr {$x - 0.15}] [expr {$gpin - 0.15}] [expr {$x + 0.15}] [expr {$gpin + 0.15}]
+    pin_via $gate $x $gpin $layer
+    if {$layer eq "m2"} {
+        join_pin $gate $x $gpin m2
+    } else {
+        join_pin $gate $x $gpin m4
+    }
+    foreach net [list $left $right] sign {-1 1} {
+        join_pin $net [expr {$x + $sign * $reach}] $pin $layer
+    }
+}
+
+# Via on a pin, unless the pin is only linked in metal 1 or stacked to a rail
+proc pin_via {net x y layer} {
+    global links rails
+    if {[dict exists $links $net] || [dict exists $rails $net]} {return}
+    if {$layer eq "m2"} {
+        via via1 $x $y
+    } else {
+        stack $x $y
+    }
+}
+
+# Substrate or well tap with its pin on the tap
+proc tap {type x y net layer} {
+    if {$type eq "ptap"} {
+        rect psd [expr {$x - 0.24}] [expr {$y - 0.24}] [expr {$x + 0.24}] [expr {$y + 0.24}]
+        rect psc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    } else {
+        rect nsd [expr {$x - 0.24}] [expr {$y - 0.24}] [expr {$x + 0.24}] [expr {$y + 0.24}]
+        rect nsc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    }
+    rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    if {$layer eq "m2"} {
+        via via1 $x $y
+    } else {
+        stack $x $y
+    }
+    join_pin $net $x $y $layer
+}
+
+# Metal 1 links between neighbouring pins
+proc draw_links {} {
+    global links
+    dict for {net pins} $links {
+        if {[llength $pins] < 2} continue
+        set xs {}
+        foreach p $pins {lappend xs [lindex $p 0]}
+        set y [lindex [lindex $pins 0] 1]
+        rect m1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$y - 0.15}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y + 0.15}]
+    }
+}
+
+# Draw the tracks of a channel, from their spans or over a given extent
+proc draw_tracks {extent} {
+    global tracks spans
+    dict for {net y} $tracks {
+        if {[dict exists $extent $net]} {
+            lassign [dict get $extent $net] x1 x2
+        } else {
+            lassign [dict get $spans $net] x1 x2
+        }
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] s1 s2
+            set x1 [expr {min($x1, $s1)}]
+            set x2 [expr {max($x2, $s2)}]
+        }
+        rect m3 [expr {$x1 - 0.15}] [expr {$y - 0.15}] [expr {$x2 + 0.15}] [expr {$y + 0.15}]
+    }
+}
+
+proc channel {names y0 pitch} {
+    global tracks spans links
+    set tracks [dict create]
+    set spans [dict create]
+    set links [dict create]
+    set y $y0
+    foreach net $names {
+        dict set tracks $net $y
+        set y [expr {$y + $pitch}]
+    }
+}
+
+proc linked {args} {
+    global links
+    foreach net $args {dict set links $net {}}
+}
+
+# Column plan
+
+load $top
+set pitch 0.6
+set width 27.0
+set rails [dict create]
+set links [dict create]
+
+# Rails of the array, metal 4
+set rbl_x 9.0
+set vdd_x 8.2
+set vss_x 9.8
+
+# Sense amplifier, lower row: gates below, pins up in metal 4
+set row0 1.4
+channel {open_n park park_n reg stepz vbn vbp az az_n open o ob dout vddsa y b x mr mf a vss} \
+    [expr {$row0 + 0.95}] $pitch
+linked r5 om kn kp on
+set x 0.8
+tap ptap $x [expr {$row0 - 0.5}] vss m4
+set x 1.85
+foreach {kind w l nets} {
+    nmos 0.5 0.13 {a x r5}
+    nmos 1 0.13 {r5 reg y}
+    nmos 0.3 0.13 {vss y om}
+    nmos 0.3 0.13 {om open o}
+    nmos 0.15 0.13 {o open_n kn}
+    nmos 0.15 0.13 {kn ob vss}
+    nmos 0.15 0.13 {ob o vss}
+    nmos 0.6 0.13 {dout o vss}
+} {
+    place $kind $w $l down $x $row0 $nets
+    set x [expr {$x + 1.55}]
+}
+set nwell0 [expr {$x - 0.775}]
+foreach {kind w l nets} {
+    pmos 1.2 0.13 {dout o vddsa}
+    pmos 0.3 0.13 {ob o vddsa}
+} {
+    place $kind $w $l down $x $row0 $nets
+    set x [expr {$x + 1.55}]
+}
+set x [expr {$x - 0.5}]
+tap ntap $x [expr {$row0 - 0.5}] vddsa m4
+set x [expr {$x + 1.05}]
+foreach {kind w l nets} {
+    pmos 0.15 0.13 {vddsa ob kp}
+    pmos 0.15 0.13 {kp open o}
+    pmos 0.6 0.13 {o open_n on}
+    pmos 0.6 0.13 {on y vddsa}
+} {
+    place $kind $w $l down $x $row0 $nets
+    set x [expr {$x + 1.55}]
+}
+rect nwell $nwell0 [expr {$row0 - 2.2}] [expr {$x - 0.775}] [expr {$row0 + 0.35}]
+draw_links
+
+# Sense amplifier, upper row: gates above, pins down in metal 2
+set row1 [expr {[dict get $tracks vss] + 0.95}]
+linked t1 t2
+set x 0.8
+tap ptap $x [expr {$row1 + 0.5}] vss m2
+set x 2.0
+foreach {kind w l nets} {
+    nmos 0.15 0.5 {vss stepz mf}
+    nmos 0.15 0.5 {mr stepz vss}
+    nmos 0.66 0.4 {vss vbn t1}
+    nmos 2 0.13 {t1 a x}
+} {
+    place $kind $w $l up $x $row1 $nets
+    if {$l > 0.45} {set x [expr {$x + 1.75}]} else {set x [expr {$x + 1.6}]}
+}
+set nwell1 [expr {$x - 0.775}]
+foreach {kind w l nets} {
+    pmos 4 0.13 {vddsa a x}
+    pmos 1.5 0.13 {x az_n a}
+    pmos 0.15 0.13 {b az_n y}
+    pmos 0.3 0.13 {b park_n vddsa}
+} {
+    place $kind $w $l up $x $row1 $nets
+    set x [expr {$x + 1.55}]
+}
+set x [expr {$x - 0.5}]
+tap ntap $x [expr {$row1 + 0.5}] vddsa m2
+set x [expr {$x + 1.05}]
+foreach {kind w l nets} {
+    pmos 1.32 0.4 {vddsa vbp t2}
+    pmos 2 0.13 {t2 b y}
+} {
+    place $kind $w $l up $x $row1 $nets
+    set x [expr {$x + 1.55}]
+}
+rect nwell $nwell1 [expr {$row1 - 0.35}] [expr {$x - 0.775}] [expr {$row1 + 5.0}]
+set x [expr {$x + 0.1}]
+foreach {kind w l nets} {
+    nmos 1 0.13 {y b vss}
+    nmos 0.5 0.13 {b az y}
+    nmos 0.45 0.13 {a az x}
+    nmos 0.5 0.13 {a park vss}
+} {
+    place $kind $w $l up $x $row1 $nets
+    set x [expr {$x + 1.55}]
+}
+set x [expr {$x - 0.5}]
+tap ptap $x [expr {$row1 + 0.5}] vss m2
+draw_links
+
+# Capacitor array, one 2 um unit of the kit's MIM each
+set cap_x0 4.0
+set cap_pitch 3.8
+set row_a [expr {$row1 + 8.6}]
+set row_b [expr {$row_a + 4.0}]
+load mim_unit
+box values 0 0 0 0
+sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] {w 2 l 2 nx 1 ny 1 doports 0}]
+load $top
+for {set k 0} {$k < 5} {incr k} {
+    foreach y [list $row_a $row_b] {
+        box values [g [expr {$cap_x0 + $k * $cap_pitch}]]um [g $y]um \
+            [g [expr {$cap_x0 + $k * $cap_pitch}]]um [g $y]um
+        getcell mim_unit child 0 0
+    }
+}
+
+# Upper row: top plates on rbl, bottom plates on a, joined with SF2 and SR2
+set x_end [expr {$cap_x0 + 4 * $cap_pitch}]
+rect m6 [expr {$cap_x0 - 0.82}] [expr {$row_b - 0.82}] [expr {$x_end + 0.82}] [expr {$row_b + 0.82}]
+rect m5 [expr {$cap_x0 - 1.6}] [expr {$row_b - 1.6}] [expr {$x_end + 1.6}] [expr {$row_b + 1.6}]
+foreach k {1 3} {
+    set cx [expr {$cap_x0 + $k * $cap_pitch}]
+    rect m5 [expr {$cx - 1.6}] [expr {$row_a + 1.6}] [expr {$cx + 1.6}] [expr {$row_b - 1.6}]
+}
+set a_x 1.35
+rect m5 [expr {$a_x - 0.3}] [expr {$row_b - 0.5}] [expr {$cap_x0 - 1.6}] [expr {$row_b + 0.5}]
+via via4 $a_x $row_b
+
+# Top plate exit of rbl
+rect m6 [expr {$rbl_x - 0.82}] $row_b [expr {$rbl_x + 0.82}] [expr {$row_b + 3.42}]
+set exit_b [expr {$row_b + 2.6}]
+rect m5 [expr {$rbl_x - 0.31}] [expr {$exit_b - 0.31}] [expr {$rbl_x + 0.31}] [expr {$exit_b + 0.31}]
+rect via5 [expr {$rbl_x - 0.31}] [expr {$exit_b - 0.31}] [expr {$rbl_x + 0.31}] [expr {$exit_b + 0.31}]
+via via4 $rbl_x $exit_b
+
+# Lower row exits: top plates down through TopVia1, bottom plates on a tab
+set exit_a [expr {$row_a - 2.6}]
+for {set k 0} {$k < 5} {incr k} {
+    set cx [expr {$cap_x0 + $k * $cap_pitch}]
+    rect m6 [expr {$cx - 0.82}] [expr {$exit_a - 0.82}] [expr {$cx + 0.82}] $row_a
+    rect m5 [expr {$cx - 0.31}] [expr {$exit_a - 0.31}] [expr {$cx + 0.31}] [expr {$exit_a + 0.31}]
+    rect via5 [expr {$cx - 0.31}] [expr {$exit_a - 0.31}] [expr {$cx + 0.31}] [expr {$exit_a + 0.31}]
+}
+foreach k {0 2 4} {
+    set cx [expr {$cap_x0 + $k * $cap_pitch}]
+    rect m5 [expr {$cx + 1.0}] [expr {$exit_a - 0.31}] [expr {$cx + 1.6}] [expr {$row_a - 1.6}]
+}
+foreach k {0 2} {
+    set cx [expr {$cap_x0 + $k * $cap_pitch}]
+    rect m5 [expr {$cx + 1.0}] [expr {$exit_a - 0.31}] [expr {$cx + $cap_pitch + 0.31}] [expr {$exit_a + 0.31}]
+}
+
+# Metal 4 down from the exits to the sense amplifier's channel
+set mf_x [expr {$cap_x0 + 1.3}]
+set mr_x [expr {$cap_x0 + 2.6 * $cap_pitch}]
+set x_x [expr {$cap_x0 + 4 * $cap_pitch}]
+set b_x [expr {$cap_x0 + 4 * $cap_pitch + 1.3}]
+foreach {net px py} [list a $a_x $row_b mf $mf_x $exit_a mr $mr_x $exit_a x $x_x $exit_a b $b_x $exit_a] {
+    if {$net ne "a"} {via via4 $px $py}
+    set ty [dict get $tracks $net]
+    vline m4 $px $py $ty
+    via via3 $px $ty
+    span $net $px
+}
+foreach net {stepf stepr} k {0 2} {
+    set cx [expr {$cap_x0 + $k * $cap_pitch}]
+    via via4 $cx $exit_a 0.3 0.5
+    label_port $net m4 $cx [expr {$exit_a - 0.2}]
+}
+
+# Channel tracks of the sense amplifier
+set sa_ports {open_n park park_n reg stepz vbn vbp az az_n open dout vddsa}
+set extent [dict create]
+foreach net $sa_ports {dict set extent $net [list 0.3 [expr {$width - 0.3}]]}
+dict set extent vss [list 0.3 [expr {$width - 0.3}]]
+draw_tracks $extent
+foreach net $sa_ports {
+    label_port $net m3 0.4 [dict get $tracks $net]
+}
+set sa_vss [dict get $tracks vss]
+
+# Precharge: pins down to its own channel, drain on the rbl rail
+set pre_channel [expr {$row_b + 4.0}]
+channel {vdd pre_n} $pre_channel $pitch
+dict set rails rbl 1
+set row2 [expr {$pre_channel + 2 * $pitch + 0.6}]
+place pmos 1 0.13 up [expr {$rbl_x + 0.5}] $row2 {rbl pre_n vdd}
+tap ntap [expr {$rbl_x + 1.55}] [expr {$row2 + 0.5}] vdd m2
+rect nwell [expr {$rbl_x - 0.3}] [expr {$row2 - 0.35}] [expr {$rbl_x + 2.1}] [expr {$row2 + 1.7}]
+draw_tracks [dict create vdd [list $vdd_x $vss_x] pre_n [list 0.3 [expr {$width - 0.3}]]]
+label_port pre_n m3 0.4 [dict get $tracks pre_n]
+via via3 $vdd_x [dict get $tracks vdd]
+set array_bottom [dict get $tracks vdd]
+
+# Bit cell: one row of devices above its channel
+set cell_height 5.6
+proc bitcell {index y0} {
+    global pitch rbl_x vdd_x vss_x width rails tracks
+    channel {wwl rwl vss vdd qb q} [expr {$y0 + 0.45}] $pitch
+    linked rmid
+    set row [expr {$y0 + 0.45 + 6 * $pitch + 0.35}]
+    set x [expr {$rbl_x + 0.5}]
+    foreach {kind w l nets} {
+        nmos 0.5 0.13 {rbl rwl rmid}
+        nmos 0.5 0.13 {rmid qb vss}
+        nmos 0.45 0.13 {vss qb q}
+        nmos 0.3 0.13 {q wwl wbl}
+    } {
+        place $kind $w $l up $x $row $nets
+        set x [expr {$x + 1.55}]
+    }
+    set x [expr {$x - 0.5}]
+    tap ptap $x [expr {$row + 0.5}] vss m2
+    set x [expr {$x + 1.05}]
+    foreach {kind w l nets} {
+        nmos 0.3 0.13 {wblb wwl qb}
+        nmos 0.45 0.13 {qb q vss}
+    } {
+        place $kind $w $l up $x $row $nets
+        set x [expr {$x + 1.55}]
+    }
+    set nwell_x $x
+    place pmos 0.15 0.13 up $x $row {qb q vdd}
+    set x [expr {$x + 1.05}]
+    tap ntap $x [expr {$row + 0.5}] vdd m2
+    set x [expr {$x + 1.05}]
+    place pmos 0.15 0.13 up $x $row {vdd qb q}
+    rect nwell [expr {$nwell_x - 0.775}] [expr {$row - 0.35}] [expr {$x + 0.75}] [expr {$row + 1.2}]
+    draw_links
+    draw_tracks [dict create wwl [list 0.3 [expr {$width - 0.3}]] rwl [list 0.3 [expr {$width - 0.3}]] \
+        vss [list $vdd_x $x] vdd [list $vdd_x $x]]
+    label_port wwl$index m3 0.4 [dict get $tracks wwl]
+    label_port rwl$index m3 0.4 [dict get $tracks rwl]
+    via via3 $vdd_x [dict get $tracks vdd]
+    via via3 $vss_x [dict get $tracks vss]
+}
+
+set array_y0 [expr {$row2 + 2.4}]
+dict set rails wbl 1
+dict set rails wblb 1
+for {set i 0} {$i < 16} {incr i} {
+    bitcell $i [expr {$array_y0 + $i * $cell_height}]
+}
+set array_top [expr {$array_y0 + 16 * $cell_height}]
+
+# Rails along the column: rbl between the vdd and vss shields
+vline m4 $rbl_x $exit_b $array_top
+vline m4 $vdd_x $array_bottom $array_top
+vline m4 $vss_x $sa_vss $array_top
+
+# Land vss on the via of the nearest pin, as a second Via3 beside it would be too close
+rect m4 [expr {$vss_x - 0.1}] [expr {$sa_vss - 0.15}] [expr {$vss_x + 0.45}] [expr {$sa_vss + 0.15}]
+set wbl_x [dict get $rails wbl]
+set wblb_x [dict get $rails wblb]
+vline m4 $wbl_x [expr {$array_y0 + 3.0}] $array_top
+vline m4 $wblb_x [expr {$array_y0 + 3.0}] $array_top
+label_port wbl m4 $wbl_x [expr {$array_top - 0.3}]
+label_port wblb m4 $wblb_x [expr {$array_top - 0.3}]
+label_port vdd m4 $vdd_x [expr {$array_top - 0.3}]
+label_port vss m4 $vss_x [expr {$array_top - 0.3}]
+
+# Check and write
+select top cell
+drc check
+drc catchup
+set count [drc list count total]
+puts "santrip_column: Magic DRC errors $count"
+file mkdir $outdir
+gds write $outdir/$top.gds
+puts "santrip_column: wrote $outdir/$top.gds"
+quit -noprompt
