@@ -133,7 +133,7 @@ proc join_pin {net x y layer} {
 
 # Place a device with its bottom (up) or top (down) edge on the row line,
 # and wire its source, gate and drain to the nets given
-proc place {kind w l side x row nets} {
+proc place {kind w l side x row nets {gate_layer ""}} {
     global devices
     set name [device_cell $kind $w $l $side]
     set info [dict get $devices $name]
@@ -173,12 +173,9 @@ proc place {kind w l side x row nets} {
         pin_via $net $px $pin $layer
     }
     rect m1 [expr {$x - 0.15}] [expr {$gpin - 0.15}] [expr {$x + 0.15}] [expr {$gpin + 0.15}]
-    pin_via $gate $x $gpin $layer
-    if {$layer eq "m2"} {
-        join_pin $gate $x $gpin m2
-    } else {
-        join_pin $gate $x $gpin m4
-    }
+    if {$gate_layer eq ""} {set gate_layer $layer}
+    pin_via $gate $x $gpin $gate_layer
+    join_pin $gate $x $gpin $gate_layer
     foreach net [list $left $right] sign {-1 1} {
         join_pin $net [expr {$x + $sign * $reach}] $pin $layer
     }
@@ -240,7 +237,7 @@ proc draw_tracks {extent} {
             set x1 [expr {min($x1, $s1)}]
             set x2 [expr {max($x2, $s2)}]
         }
-        rect m3 [expr {$x1 - 0.15}] [expr {$y - 0.15}] [expr {$x2 + 0.15}] [expr {$y + 0.15}]
+        rect m3 [expr {$x1 - 0.15}] [expr {$y - $::track / 2}] [expr {$x2 + 0.15}] [expr {$y + $::track / 2}]
     }
 }
 
@@ -265,14 +262,15 @@ proc linked {args} {
 
 load $top
 set pitch 0.6
+set track 0.3
 set width 27.0
 set rails [dict create]
 set links [dict create]
 
 # Rails of the array, metal 4
 set rbl_x 9.0
-set vdd_x 8.2
-set vss_x 9.8
+set vdd_x 7.9
+set vss_x 10.1
 
 # Sense amplifier, lower row: gates below, pins up in metal 4
 set row0 1.4
@@ -324,44 +322,44 @@ linked t1 t2
 set x 0.8
 tap ptap $x [expr {$row1 + 0.5}] vss m2
 set x 2.0
-foreach {kind w l nets} {
-    nmos 0.15 0.5 {vss stepz mf}
-    nmos 0.15 0.5 {mr stepz vss}
-    nmos 0.66 0.4 {vss vbn t1}
-    nmos 2 0.13 {t1 a x}
+foreach {kind w l nets gate_layer} {
+    nmos 0.15 0.5 {vss stepz mf} m2
+    nmos 0.15 0.5 {mr stepz vss} m2
+    nmos 0.66 0.4 {vss vbn t1} m2
+    nmos 2 0.13 {t1 a x} m4
 } {
-    place $kind $w $l up $x $row1 $nets
+    place $kind $w $l up $x $row1 $nets $gate_layer
     if {$l > 0.45} {set x [expr {$x + 1.75}]} else {set x [expr {$x + 1.6}]}
 }
 set nwell1 [expr {$x - 0.775}]
-foreach {kind w l nets} {
-    pmos 4 0.13 {vddsa a x}
-    pmos 1.5 0.13 {x az_n a}
-    pmos 0.15 0.13 {b az_n y}
-    pmos 0.3 0.13 {b park_n vddsa}
+foreach {kind w l nets gate_layer} {
+    pmos 4 0.13 {vddsa a x} m4
+    pmos 1.5 0.13 {x az_n a} m2
+    pmos 0.15 0.13 {b az_n y} m2
+    pmos 0.3 0.13 {b park_n vddsa} m2
 } {
-    place $kind $w $l up $x $row1 $nets
+    place $kind $w $l up $x $row1 $nets $gate_layer
     set x [expr {$x + 1.55}]
 }
 set x [expr {$x - 0.5}]
 tap ntap $x [expr {$row1 + 0.5}] vddsa m2
 set x [expr {$x + 1.05}]
-foreach {kind w l nets} {
-    pmos 1.32 0.4 {vddsa vbp t2}
-    pmos 2 0.13 {t2 b y}
+foreach {kind w l nets gate_layer} {
+    pmos 1.32 0.4 {vddsa vbp t2} m2
+    pmos 2 0.13 {t2 b y} m4
 } {
-    place $kind $w $l up $x $row1 $nets
+    place $kind $w $l up $x $row1 $nets $gate_layer
     set x [expr {$x + 1.55}]
 }
 rect nwell $nwell1 [expr {$row1 - 0.35}] [expr {$x - 0.775}] [expr {$row1 + 5.0}]
 set x [expr {$x + 0.1}]
-foreach {kind w l nets} {
-    nmos 1 0.13 {y b vss}
-    nmos 0.5 0.13 {b az y}
-    nmos 0.45 0.13 {a az x}
-    nmos 0.5 0.13 {a park vss}
+foreach {kind w l nets gate_layer} {
+    nmos 1 0.13 {y b vss} m4
+    nmos 0.5 0.13 {b az y} m2
+    nmos 0.45 0.13 {a az x} m2
+    nmos 0.5 0.13 {a park vss} m2
 } {
-    place $kind $w $l up $x $row1 $nets
+    place $kind $w $l up $x $row1 $nets $gate_layer
     set x [expr {$x + 1.55}]
 }
 set x [expr {$x - 0.5}]
@@ -385,10 +383,15 @@ for {set k 0} {$k < 5} {incr k} {
     }
 }
 
-# Upper row: top plates on rbl, bottom plates on a, joined with SF2 and SR2
+# Upper row: top plates on rbl, bottom plates on a, joined with SF2 and SR2.
+# The bottom plates are bridged beside the top plate strap, so rbl gains no
+# coupling to a beyond the units themselves.
 set x_end [expr {$cap_x0 + 4 * $cap_pitch}]
 rect m6 [expr {$cap_x0 - 0.82}] [expr {$row_b - 0.82}] [expr {$x_end + 0.82}] [expr {$row_b + 0.82}]
-rect m5 [expr {$cap_x0 - 1.6}] [expr {$row_b - 1.6}] [expr {$x_end + 1.6}] [expr {$row_b + 1.6}]
+for {set k 0} {$k < 4} {incr k} {
+    set cx [expr {$cap_x0 + $k * $cap_pitch}]
+    rect m5 [expr {$cx + 1.6}] [expr {$row_b + 1.0}] [expr {$cx + $cap_pitch - 1.6}] [expr {$row_b + 1.6}]
+}
 foreach k {1 3} {
     set cx [expr {$cap_x0 + $k * $cap_pitch}]
     rect m5 [expr {$cx - 1.6}] [expr {$row_a + 1.6}] [expr {$cx + 1.6}] [expr {$row_b - 1.6}]
@@ -464,12 +467,12 @@ via via3 $vdd_x [dict get $tracks vdd]
 set array_bottom [dict get $tracks vdd]
 
 # Bit cell: one row of devices above its channel
-set cell_height 5.6
+set cell_height 5.0
 proc bitcell {index y0} {
     global pitch rbl_x vdd_x vss_x width rails tracks
-    channel {wwl rwl vss vdd qb q} [expr {$y0 + 0.45}] $pitch
+    channel {wwl rwl vss vdd qb q} [expr {$y0 + 0.45}] 0.5
     linked rmid
-    set row [expr {$y0 + 0.45 + 6 * $pitch + 0.35}]
+    set row [expr {$y0 + 0.45 + 5 * 0.5 + 0.85}]
     set x [expr {$rbl_x + 0.5}]
     foreach {kind w l nets} {
         nmos 0.5 0.13 {rbl rwl rmid}
@@ -507,6 +510,7 @@ proc bitcell {index y0} {
 }
 
 set array_y0 [expr {$row2 + 2.4}]
+set track 0.2
 dict set rails wbl 1
 dict set rails wblb 1
 for {set i 0} {$i < 16} {incr i} {
@@ -517,10 +521,9 @@ set array_top [expr {$array_y0 + 16 * $cell_height}]
 # Rails along the column: rbl between the vdd and vss shields
 vline m4 $rbl_x $exit_b $array_top
 vline m4 $vdd_x $array_bottom $array_top
-vline m4 $vss_x $sa_vss $array_top
 
-# Land vss on the via of the nearest pin, as a second Via3 beside it would be too close
-rect m4 [expr {$vss_x - 0.1}] [expr {$sa_vss - 0.15}] [expr {$vss_x + 0.45}] [expr {$sa_vss + 0.15}]
+# The vss rail lands on the Via3 of a pin of the lower row at the same place
+vline m4 $vss_x $sa_vss $array_top
 set wbl_x [dict get $rails wbl]
 set wblb_x [dict get $rails wblb]
 vline m4 $wbl_x [expr {$array_y0 + 3.0}] $array_top
