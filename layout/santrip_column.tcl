@@ -117,7 +117,7 @@ proc join_pin {net x y layer} {
     }
     if {[dict exists $rails $net]} {
         stack $x $y
-        dict set rails $net $x
+        dict lappend rails $net $x
         return
     }
     set ty [dict get $tracks $net]
@@ -263,7 +263,7 @@ proc linked {args} {
 load $top
 set pitch 0.6
 set track 0.3
-set width 27.0
+set width 25.0
 set rails [dict create]
 set links [dict create]
 
@@ -455,24 +455,26 @@ set sa_vss [dict get $tracks vss]
 
 # Precharge: pins down to its own channel, drain on the rbl rail
 set pre_channel [expr {$row_b + 4.0}]
-channel {vdd pre_n} $pre_channel $pitch
-dict set rails rbl 1
-set row2 [expr {$pre_channel + 2 * $pitch + 0.6}]
+channel {vss vdd pre_n} $pre_channel $pitch
+dict set rails rbl {}
+set row2 [expr {$pre_channel + 3 * $pitch + 0.6}]
 place pmos 1 0.13 up [expr {$rbl_x + 0.5}] $row2 {rbl pre_n vdd}
 tap ntap [expr {$rbl_x + 1.55}] [expr {$row2 + 0.5}] vdd m2
 rect nwell [expr {$rbl_x - 0.3}] [expr {$row2 - 0.35}] [expr {$rbl_x + 2.1}] [expr {$row2 + 1.7}]
-draw_tracks [dict create vdd [list $vdd_x $vss_x] pre_n [list 0.3 [expr {$width - 0.3}]]]
+draw_tracks [dict create vss [list $vss_x $vss_x] vdd [list $vdd_x $vdd_x] \
+    pre_n [list 0.3 [expr {$width - 0.3}]]]
 label_port pre_n m3 0.4 [dict get $tracks pre_n]
-via via3 $vdd_x [dict get $tracks vdd]
-set array_bottom [dict get $tracks vdd]
+set pre_vss [dict get $tracks vss]
+set pre_vdd [dict get $tracks vdd]
 
-# Bit cell: one row of devices above its channel
-set cell_height 5.0
+# Bit cell: one row of devices above its channel, supplies and bitlines
+# stacked straight up to the rails
+set cell_height 4.0
 proc bitcell {index y0} {
-    global pitch rbl_x vdd_x vss_x width rails tracks
-    channel {wwl rwl vss vdd qb q} [expr {$y0 + 0.45}] 0.5
+    global rbl_x width tracks
+    channel {wwl rwl qb q} [expr {$y0 + 0.45}] 0.5
     linked rmid
-    set row [expr {$y0 + 0.45 + 5 * 0.5 + 0.85}]
+    set row [expr {$y0 + 2.8}]
     set x [expr {$rbl_x + 0.5}]
     foreach {kind w l nets} {
         nmos 0.5 0.13 {rbl rwl rmid}
@@ -501,35 +503,47 @@ proc bitcell {index y0} {
     place pmos 0.15 0.13 up $x $row {vdd qb q}
     rect nwell [expr {$nwell_x - 0.775}] [expr {$row - 0.35}] [expr {$x + 0.75}] [expr {$row + 1.2}]
     draw_links
-    draw_tracks [dict create wwl [list 0.3 [expr {$width - 0.3}]] rwl [list 0.3 [expr {$width - 0.3}]] \
-        vss [list $vdd_x $x] vdd [list $vdd_x $x]]
+    draw_tracks [dict create wwl [list 0.3 [expr {$width - 0.3}]] rwl [list 0.3 [expr {$width - 0.3}]]]
     label_port wwl$index m3 0.4 [dict get $tracks wwl]
     label_port rwl$index m3 0.4 [dict get $tracks rwl]
-    via via3 $vdd_x [dict get $tracks vdd]
-    via via3 $vss_x [dict get $tracks vss]
 }
 
 set array_y0 [expr {$row2 + 2.4}]
 set track 0.2
-dict set rails wbl 1
-dict set rails wblb 1
+foreach net {wbl wblb vss vdd} {dict set rails $net {}}
 for {set i 0} {$i < 16} {incr i} {
     bitcell $i [expr {$array_y0 + $i * $cell_height}]
 }
 set array_top [expr {$array_y0 + 16 * $cell_height}]
+set first_pin [expr {$array_y0 + 2.6}]
 
 # Rails along the column: rbl between the vdd and vss shields
 vline m4 $rbl_x $exit_b $array_top
-vline m4 $vdd_x $array_bottom $array_top
+vline m4 $vdd_x $pre_vdd $array_top
+via via3 $vdd_x $pre_vdd
+via via3 $vss_x $pre_vss
 
-# The vss rail lands on the Via3 of a pin of the lower row at the same place
+# Land the vss rail on the Via3 of a pin of the lower sense amplifier row,
+# as a second Via3 beside it would be too close
 vline m4 $vss_x $sa_vss $array_top
-set wbl_x [dict get $rails wbl]
-set wblb_x [dict get $rails wblb]
-vline m4 $wbl_x [expr {$array_y0 + 3.0}] $array_top
-vline m4 $wblb_x [expr {$array_y0 + 3.0}] $array_top
-label_port wbl m4 $wbl_x [expr {$array_top - 0.3}]
-label_port wblb m4 $wblb_x [expr {$array_top - 0.3}]
+
+# Write bitlines
+foreach net {wbl wblb} {
+    set x [lindex [lsort -unique -real [dict get $rails $net]] 0]
+    vline m4 $x $first_pin $array_top
+    label_port $net m4 $x [expr {$array_top - 0.3}]
+}
+
+# Supply rails of the cells, joined on the precharge tracks
+foreach net {vss vdd} y [list $pre_vss $pre_vdd] shield [list $vss_x $vdd_x] {
+    set xs [lsort -unique -real [dict get $rails $net]]
+    foreach x $xs {
+        vline m4 $x $y $array_top
+        via via3 $x $y
+    }
+    set all [lsort -real [concat $xs $shield]]
+    rect m3 [expr {[lindex $all 0] - 0.15}] [expr {$y - 0.15}] [expr {[lindex $all end] + 0.15}] [expr {$y + 0.15}]
+}
 label_port vdd m4 $vdd_x [expr {$array_top - 0.3}]
 label_port vss m4 $vss_x [expr {$array_top - 0.3}]
 
