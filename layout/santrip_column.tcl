@@ -123,10 +123,10 @@ proc join_pin {net x y layer} {
     set ty [dict get $tracks $net]
     if {$layer eq "m2"} {
         vline m2 $x $y $ty
-        via via2 $x $ty
+        via via2 $x $ty 0.2 0.3
     } else {
         vline m4 $x $y $ty
-        via via3 $x $ty
+        via via3 $x $ty 0.2 0.3
     }
     span $net $x
 }
@@ -175,6 +175,11 @@ proc place {kind w l side x row nets {gate_layer ""}} {
     rect m1 [expr {$x - 0.15}] [expr {$gpin - 0.15}] [expr {$x + 0.15}] [expr {$gpin + 0.15}]
     if {$gate_layer eq ""} {set gate_layer $layer}
     pin_via $gate $x $gpin $gate_layer
+
+    # Lengthen the gate pad, whose line can be too short for the metal 2 area
+    if {$gate_layer eq "m2"} {
+        rect m2 [expr {$x - 0.15}] [expr {$gpin - 0.15}] [expr {$x + 0.15}] [expr {$gpin + 0.33}]
+    }
     join_pin $gate $x $gpin $gate_layer
     foreach net [list $left $right] sign {-1 1} {
         join_pin $net [expr {$x + $sign * $reach}] $pin $layer
@@ -467,14 +472,14 @@ label_port pre_n m3 0.4 [dict get $tracks pre_n]
 set pre_vss [dict get $tracks vss]
 set pre_vdd [dict get $tracks vdd]
 
-# Bit cell: one row of devices above its channel, supplies and bitlines
+# Bit cell: one row of devices under its tracks, supplies and bitlines
 # stacked straight up to the rails
-set cell_height 4.0
+set cell_height 3.1
 proc bitcell {index y0} {
     global rbl_x width tracks
-    channel {wwl rwl qb q} [expr {$y0 + 0.45}] 0.5
+    set row [expr {$y0 + 0.45}]
+    channel {qb q wwl rwl} [expr {$row + 0.75}] 0.5
     linked rmid
-    set row [expr {$y0 + 2.8}]
     set x [expr {$rbl_x + 0.5}]
     foreach {kind w l nets} {
         nmos 0.5 0.13 {rbl rwl rmid}
@@ -486,7 +491,7 @@ proc bitcell {index y0} {
         set x [expr {$x + 1.55}]
     }
     set x [expr {$x - 0.5}]
-    tap ptap $x [expr {$row + 0.5}] vss m2
+    tap ptap $x [expr {$row + 0.2}] vss m2
     set x [expr {$x + 1.05}]
     foreach {kind w l nets} {
         nmos 0.3 0.13 {wblb wwl qb}
@@ -498,7 +503,7 @@ proc bitcell {index y0} {
     set nwell_x $x
     place pmos 0.15 0.13 up $x $row {qb q vdd}
     set x [expr {$x + 1.05}]
-    tap ntap $x [expr {$row + 0.5}] vdd m2
+    tap ntap $x [expr {$row + 0.2}] vdd m2
     set x [expr {$x + 1.05}]
     place pmos 0.15 0.13 up $x $row {vdd qb q}
     rect nwell [expr {$nwell_x - 0.775}] [expr {$row - 0.35}] [expr {$x + 0.75}] [expr {$row + 1.2}]
@@ -515,7 +520,7 @@ for {set i 0} {$i < 16} {incr i} {
     bitcell $i [expr {$array_y0 + $i * $cell_height}]
 }
 set array_top [expr {$array_y0 + 16 * $cell_height}]
-set first_pin [expr {$array_y0 + 2.6}]
+set first_pin [expr {$array_y0 + 0.25}]
 
 # Rails along the column: rbl between the vdd and vss shields
 vline m4 $rbl_x $exit_b $array_top
