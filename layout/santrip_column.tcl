@@ -5,16 +5,17 @@ set outdir build/layout
 units microns
 
 # Round to the 5 nm grid
-proc g {value} {
+proc snap {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
 }
 
+# Paint a rectangle in um
 proc rect {layer x1 y1 x2 y2} {
-    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
     paint $layer
 }
 
-# Cut of a via with pads on both metals
+# Draw a via with pads on both metals
 set below {via1 m1 via2 m2 via3 m3 via4 m4}
 set above {via1 m2 via2 m3 via3 m4 via4 m5}
 proc via {type x y {padx 0.3} {pady 0.3}} {
@@ -25,37 +26,37 @@ proc via {type x y {padx 0.3} {pady 0.3}} {
     rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# Stack from metal 1 up to metal 4, pads long enough for the minimum area
+# Stack vias from metal 1 to metal 4, with pads long enough for the minimum area
 proc stack {x y} {
     via via1 $x $y 0.3 0.48
     via via2 $x $y 0.3 0.48
     via via3 $x $y 0.3 0.48
 }
 
+# Draw a vertical line of minimum width
 proc vline {layer x y1 y2} {
     rect $layer [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}]
 }
 
+# Label a port in the schematic's order
 proc label_port {name layer x y} {
-    box values [g [expr {$x - 0.05}]]um [g [expr {$y - 0.05}]]um [g [expr {$x + 0.05}]]um [g [expr {$y + 0.05}]]um
+    box values [snap [expr {$x - 0.05}]]um [snap [expr {$y - 0.05}]]um [snap [expr {$x + 0.05}]]um [snap [expr {$y + 0.05}]]um
     label $name c $layer
     select area label
     port make [expr {[lsearch $::port_order $name] + 1}]
     select clear
 }
 
-# Port order of the schematic
+# Take the port order of the schematic
 set port_order {}
 for {set i 0} {$i < 16} {incr i} {lappend port_order wwl$i}
 for {set i 0} {$i < 16} {incr i} {lappend port_order rwl$i}
 lappend port_order wbl wblb pre_n az az_n stepf stepr stepz reg open open_n park park_n \
     vbn vbp dout vdd vddsa vss
 
-# Device cells from the kit's generators
-
+# Draw one device in its own cell and measure its contacts, as the kit's
+# generators always draw at the origin
 set devices [dict create]
-
-# Draw one device in its own cell and measure its contacts
 proc device_cell {kind w l side} {
     global devices top
     set name [string map {. p} "${kind}_w${w}_l${l}_$side"]
@@ -88,13 +89,12 @@ proc device_cell {kind w l side} {
     select area $contact
     set right [select bbox]
     select clear
-    dict set devices $name [dict create bbox $bbox gx $gx gy $gy left $left right $right \
-        l $l side $side]
+    dict set devices $name [dict create bbox $bbox gx $gx gy $gy left $left right $right]
     load $top
     return $name
 }
 
-# Nets of one channel: track heights and the span of their connections
+# Record the track height of each net in a channel and the span of its pins
 set tracks [dict create]
 set spans [dict create]
 
@@ -108,7 +108,7 @@ proc span {net x} {
     }
 }
 
-# Join a pin to its net: a track in the channel, a link or a rail
+# Join a pin to its track, its metal 1 link or its rail
 proc join_pin {net x y layer} {
     global tracks links rails
     if {[dict exists $links $net]} {
@@ -132,7 +132,7 @@ proc join_pin {net x y layer} {
 }
 
 # Place a device with its bottom (up) or top (down) edge on the row line,
-# and wire its source, gate and drain to the nets given
+# and wire its left, gate and right terminals to the nets given
 proc place {kind w l side x row nets {gate_layer ""}} {
     global devices
     set name [device_cell $kind $w $l $side]
@@ -152,8 +152,10 @@ proc place {kind w l side x row nets {gate_layer ""}} {
         set gpin [expr {$oy + $gy - 0.2}]
         set layer m4
     }
-    box values [g $ox]um [g $oy]um [g $ox]um [g $oy]um
+    box values [snap $ox]um [snap $oy]um [snap $ox]um [snap $oy]um
     getcell $name child 0 0
+
+    # Strap each contact to its pin beside the device
 
     if {$l > 0.45} {set reach 0.6} else {set reach 0.5}
     lassign $nets left gate right
@@ -172,6 +174,8 @@ proc place {kind w l side x row nets {gate_layer ""}} {
             [expr {max($cx + 0.13, $px + 0.15)}] [expr {$pin + 0.15}]
         pin_via $net $px $pin $layer
     }
+
+    # Take the gate pin off the far side of the device
     rect m1 [expr {$x - 0.15}] [expr {$gpin - 0.15}] [expr {$x + 0.15}] [expr {$gpin + 0.15}]
     if {$gate_layer eq ""} {set gate_layer $layer}
     pin_via $gate $x $gpin $gate_layer
@@ -186,7 +190,7 @@ proc place {kind w l side x row nets {gate_layer ""}} {
     }
 }
 
-# Via on a pin, unless the pin is only linked in metal 1 or stacked to a rail
+# Put a via on a pin, unless it is linked in metal 1 or stacked to a rail
 proc pin_via {net x y layer} {
     global links rails
     if {[dict exists $links $net] || [dict exists $rails $net]} {return}
@@ -197,7 +201,7 @@ proc pin_via {net x y layer} {
     }
 }
 
-# Substrate or well tap with its pin on the tap
+# Draw a substrate or well tap with its pin on the tap
 proc tap {type x y net layer} {
     if {$type eq "ptap"} {
         rect psd [expr {$x - 0.24}] [expr {$y - 0.24}] [expr {$x + 0.24}] [expr {$y + 0.24}]
@@ -215,7 +219,7 @@ proc tap {type x y net layer} {
     join_pin $net $x $y $layer
 }
 
-# Metal 1 links between neighbouring pins
+# Link neighbouring pins in metal 1
 proc draw_links {} {
     global links
     dict for {net pins} $links {
@@ -228,7 +232,7 @@ proc draw_links {} {
     }
 }
 
-# Draw the tracks of a channel, from their spans or over a given extent
+# Draw the tracks of a channel over their spans and any given extent
 proc draw_tracks {extent} {
     global tracks spans
     dict for {net y} $tracks {
@@ -246,6 +250,7 @@ proc draw_tracks {extent} {
     }
 }
 
+# Start a channel with its tracks from the bottom up
 proc channel {names y0 pitch} {
     global tracks spans links
     set tracks [dict create]
@@ -258,13 +263,13 @@ proc channel {names y0 pitch} {
     }
 }
 
+# Mark nets that join neighbouring pins only
 proc linked {args} {
     global links
     foreach net $args {dict set links $net {}}
 }
 
-# Column plan
-
+# Start the column
 load $top
 set pitch 0.6
 set track 0.3
@@ -272,12 +277,13 @@ set width 25.0
 set rails [dict create]
 set links [dict create]
 
-# Rails of the array, metal 4
+# Place the rails of the array in metal 4
 set rbl_x 9.0
 set vdd_x 7.9
 set vss_x 10.1
 
-# Sense amplifier, lower row: gates below, pins up in metal 4
+# Draw the lower sense amplifier row, gates below and pins up in metal 4
+puts "santrip_column: sense amplifier"
 set row0 1.4
 channel {open_n park park_n reg stepz vbn vbp az az_n open o ob dout vddsa y b x mr mf a vss} \
     [expr {$row0 + 0.95}] $pitch
@@ -321,7 +327,8 @@ foreach {kind w l nets} {
 rect nwell $nwell0 [expr {$row0 - 2.2}] [expr {$x - 0.775}] [expr {$row0 + 0.35}]
 draw_links
 
-# Sense amplifier, upper row: gates above, pins down in metal 2
+# Draw the upper row, gates above and pins down in metal 2. The input
+# devices of both stages take their gates down in metal 4, off the device.
 set row1 [expr {[dict get $tracks vss] + 0.95}]
 linked t1 t2
 set x 0.8
@@ -371,7 +378,8 @@ set x [expr {$x - 0.5}]
 tap ptap $x [expr {$row1 + 0.5}] vss m2
 draw_links
 
-# Capacitor array, one 2 um unit of the kit's MIM each
+# Place the capacitor array of 2 um MIM units
+puts "santrip_column: capacitor array"
 set cap_x0 4.0
 set cap_pitch 3.8
 set row_a [expr {$row1 + 8.6}]
@@ -382,15 +390,15 @@ sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] {w 2 l 2 nx 1 ny 1
 load $top
 for {set k 0} {$k < 5} {incr k} {
     foreach y [list $row_a $row_b] {
-        box values [g [expr {$cap_x0 + $k * $cap_pitch}]]um [g $y]um \
-            [g [expr {$cap_x0 + $k * $cap_pitch}]]um [g $y]um
+        box values [snap [expr {$cap_x0 + $k * $cap_pitch}]]um [snap $y]um \
+            [snap [expr {$cap_x0 + $k * $cap_pitch}]]um [snap $y]um
         getcell mim_unit child 0 0
     }
 }
 
-# Upper row: top plates on rbl, bottom plates on a, joined with SF2 and SR2.
-# The bottom plates are bridged beside the top plate strap, so rbl gains no
-# coupling to a beyond the units themselves.
+# Join the upper row's top plates (rbl) and bottom plates (a), and a to SF2
+# and SR2 below. The bottom plates are bridged beside the top plate strap, to
+# keep the strap off the bridges.
 set x_end [expr {$cap_x0 + 4 * $cap_pitch}]
 rect m6 [expr {$cap_x0 - 0.82}] [expr {$row_b - 0.82}] [expr {$x_end + 0.82}] [expr {$row_b + 0.82}]
 for {set k 0} {$k < 4} {incr k} {
@@ -405,14 +413,15 @@ set a_x 1.35
 rect m5 [expr {$a_x - 0.3}] [expr {$row_b - 0.5}] [expr {$cap_x0 - 1.6}] [expr {$row_b + 0.5}]
 via via4 $a_x $row_b
 
-# Top plate exit of rbl
+# Take rbl off the top plates
 rect m6 [expr {$rbl_x - 0.82}] $row_b [expr {$rbl_x + 0.82}] [expr {$row_b + 3.42}]
 set exit_b [expr {$row_b + 2.6}]
 rect m5 [expr {$rbl_x - 0.31}] [expr {$exit_b - 0.31}] [expr {$rbl_x + 0.31}] [expr {$exit_b + 0.31}]
 rect via5 [expr {$rbl_x - 0.31}] [expr {$exit_b - 0.31}] [expr {$rbl_x + 0.31}] [expr {$exit_b + 0.31}]
 via via4 $rbl_x $exit_b
 
-# Lower row exits: top plates down through TopVia1, bottom plates on a tab
+# Take the lower row's top plates down through TopVia1 and its bottom plates
+# out on a tab, joining SF1 to SF2 and SR1 to SR2 in metal 5
 set exit_a [expr {$row_a - 2.6}]
 for {set k 0} {$k < 5} {incr k} {
     set cx [expr {$cap_x0 + $k * $cap_pitch}]
@@ -429,7 +438,7 @@ foreach k {0 2} {
     rect m5 [expr {$cx + 1.0}] [expr {$exit_a - 0.31}] [expr {$cx + $cap_pitch + 0.31}] [expr {$exit_a + 0.31}]
 }
 
-# Metal 4 down from the exits to the sense amplifier's channel
+# Run the exits down to the sense amplifier's tracks in metal 4
 set mf_x [expr {$cap_x0 + 1.3}]
 set mr_x [expr {$cap_x0 + 2.6 * $cap_pitch}]
 set x_x [expr {$cap_x0 + 4 * $cap_pitch}]
@@ -447,7 +456,7 @@ foreach net {stepf stepr} k {0 2} {
     label_port $net m4 $cx [expr {$exit_a - 0.2}]
 }
 
-# Channel tracks of the sense amplifier
+# Draw and label the sense amplifier's tracks
 set sa_ports {open_n park park_n reg stepz vbn vbp az az_n open dout vddsa}
 set extent [dict create]
 foreach net $sa_ports {dict set extent $net [list 0.3 [expr {$width - 0.3}]]}
@@ -458,7 +467,8 @@ foreach net $sa_ports {
 }
 set sa_vss [dict get $tracks vss]
 
-# Precharge: pins down to its own channel, drain on the rbl rail
+# Draw the precharge device over its own tracks, with its drain on the rbl rail
+puts "santrip_column: precharge"
 set pre_channel [expr {$row_b + 4.0}]
 channel {vss vdd pre_n} $pre_channel $pitch
 dict set rails rbl {}
@@ -472,8 +482,8 @@ label_port pre_n m3 0.4 [dict get $tracks pre_n]
 set pre_vss [dict get $tracks vss]
 set pre_vdd [dict get $tracks vdd]
 
-# Bit cell: one row of devices under its tracks, supplies and bitlines
-# stacked straight up to the rails
+# Draw a bit cell as one row of devices under its tracks, with supplies and
+# bitlines stacked straight up to the rails
 set cell_height 3.1
 proc bitcell {index y0} {
     global rbl_x width tracks
@@ -513,6 +523,8 @@ proc bitcell {index y0} {
     label_port rwl$index m3 0.4 [dict get $tracks rwl]
 }
 
+# Stack the bit cells
+puts "santrip_column: bit cells"
 set array_y0 [expr {$row2 + 2.4}]
 set track 0.2
 foreach net {wbl wblb vss vdd} {dict set rails $net {}}
@@ -522,7 +534,7 @@ for {set i 0} {$i < 16} {incr i} {
 set array_top [expr {$array_y0 + 16 * $cell_height}]
 set first_pin [expr {$array_y0 + 0.25}]
 
-# Rails along the column: rbl between the vdd and vss shields
+# Run rbl between the vdd and vss shields
 vline m4 $rbl_x $exit_b $array_top
 vline m4 $vdd_x $pre_vdd $array_top
 via via3 $vdd_x $pre_vdd
@@ -532,14 +544,14 @@ via via3 $vss_x $pre_vss
 # as a second Via3 beside it would be too close
 vline m4 $vss_x $sa_vss $array_top
 
-# Write bitlines
+# Run the write bitlines
 foreach net {wbl wblb} {
     set x [lindex [lsort -unique -real [dict get $rails $net]] 0]
     vline m4 $x $first_pin $array_top
     label_port $net m4 $x [expr {$array_top - 0.3}]
 }
 
-# Supply rails of the cells, joined on the precharge tracks
+# Join the cells' supply rails on the precharge tracks
 foreach net {vss vdd} y [list $pre_vss $pre_vdd] shield [list $vss_x $vdd_x] {
     set xs [lsort -unique -real [dict get $rails $net]]
     foreach x $xs {
@@ -552,7 +564,7 @@ foreach net {vss vdd} y [list $pre_vss $pre_vdd] shield [list $vss_x $vdd_x] {
 label_port vdd m4 $vdd_x [expr {$array_top - 0.3}]
 label_port vss m4 $vss_x [expr {$array_top - 0.3}]
 
-# Check and write
+# Check the layout and write the GDS
 select top cell
 drc check
 drc catchup
