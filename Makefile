@@ -87,8 +87,8 @@ build/layout/santrip_column.gds: layout/santrip_column.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "Magic wrote no $@" >&2; exit 1; }
 	@grep "santrip_column:" build/layout/magic.log
-	@test -s $@ || { echo "Magic wrote no $@" >&2; exit 1; }
 
 # Sense-amplifier charge per phase, one column at tt (outside CI)
 KIT_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
