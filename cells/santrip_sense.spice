@@ -2,20 +2,20 @@
 
 .subckt santrip_sense rbl az az_n stepf stepr stepz reg open open_n park park_n vbn vbp dout vdd vss
 * input coupling, five 2 um MIM units
-XCC1 rbl a cap_cmim w=2u l=2u $ one of five units, 32 fF in all against about 20 fF of gate and switch on a
-XCC2 rbl a cap_cmim w=2u l=2u $ coupling unit
-XCC3 rbl a cap_cmim w=2u l=2u $ coupling unit
-XCC4 rbl a cap_cmim w=2u l=2u $ coupling unit
-XCC5 rbl a cap_cmim w=2u l=2u $ coupling unit
+XCC1 a rbl cap_cmim w=2u l=2u $ one of five units, 32 fF in all against about 20 fF of gate and switch on a
+XCC2 a rbl cap_cmim w=2u l=2u $ coupling unit
+XCC3 a rbl cap_cmim w=2u l=2u $ coupling unit
+XCC4 a rbl cap_cmim w=2u l=2u $ coupling unit
+XCC5 a rbl cap_cmim w=2u l=2u $ coupling unit
 
 * trip select, one series pair of units per step
 * The middle node of each pair is held at vss whenever its step line is low,
 * because a node between two capacitors alone has no operating point.
-XSF1 stepf mf cap_cmim w=2u l=2u $ fast pair, half a unit against five sets the fast trip near VDD/10
-XSF2 mf a cap_cmim w=2u l=2u $ fast pair
+XSF1 mf stepf cap_cmim w=2u l=2u $ fast pair, half a unit against five sets the fast trip near VDD/10
+XSF2 a mf cap_cmim w=2u l=2u $ fast pair
 XRF mf stepz vss vss sg13_lv_nmos w=0.15u l=0.5u $ long channel, leaks little while the pair carries the step
-XSR1 stepr mr cap_cmim w=2u l=2u $ robust pair, doubles the step in robust mode
-XSR2 mr a cap_cmim w=2u l=2u $ robust pair
+XSR1 mr stepr cap_cmim w=2u l=2u $ robust pair, doubles the step in robust mode
+XSR2 a mr cap_cmim w=2u l=2u $ robust pair
 XRR mr stepz vss vss sg13_lv_nmos w=0.15u l=0.5u $ long channel, as XRF
 
 * first stage, NMOS side limited by the tail
@@ -28,7 +28,7 @@ XS1P a az_n x vdd sg13_lv_pmos w=1.5u l=0.13u $ main device, its charge lifts a 
 XS1N a az x vss sg13_lv_nmos w=0.45u l=0.13u $ helper, a third of the main device
 
 * interstage coupling
-XC2 x b cap_cmim w=2u l=2u $ one unit against about 4 fF of second-stage gate
+XC2 b x cap_cmim w=2u l=2u $ one unit against about 4 fF of second-stage gate
 
 * second stage, PMOS side limited by the tail
 XM3 y b t2 vdd sg13_lv_pmos w=2u l=0.13u $ half the first stage, its offset is divided by the first-stage gain

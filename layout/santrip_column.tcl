@@ -378,10 +378,11 @@ set x [expr {$x - 0.5}]
 tap ptap $x [expr {$row1 + 0.5}] vss m2
 draw_links
 
-# Place the capacitor array of 2 um MIM units
+# Place the capacitor array of 2 um MIM units, the coupling units in the
+# upper row and the step pairs and the interstage unit in the lower row
 puts "santrip_column: capacitor array"
-set cap_x0 4.0
-set cap_pitch 3.8
+set cap_x0 3.2
+set cap_pitch 4.4
 set row_a [expr {$row1 + 8.6}]
 set row_b [expr {$row_a + 4.0}]
 load mim_unit
@@ -395,65 +396,77 @@ for {set k 0} {$k < 5} {incr k} {
         getcell mim_unit child 0 0
     }
 }
+proc cap_x {k} {
+    return [expr {$::cap_x0 + $k * $::cap_pitch}]
+}
 
-# Join the upper row's top plates (rbl) and bottom plates (a), and a to SF2
-# and SR2 below. The bottom plates are bridged beside the top plate strap, to
-# keep the strap off the bridges.
-set x_end [expr {$cap_x0 + 4 * $cap_pitch}]
-rect m6 [expr {$cap_x0 - 0.82}] [expr {$row_b - 0.82}] [expr {$x_end + 0.82}] [expr {$row_b + 0.82}]
+# Draw a TopVia1 with its pads
+proc top_via {x y} {
+    rect m5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+}
+
+# Join the top plates of a in TopMetal1 along each row and through SF2,
+# whose plate also takes a out below the array. TopMetal1 keeps 0.6 um off
+# every other plate, so it can't run down the 1.2 um gaps.
+set exit_a [expr {$row_a - 2.6}]
+set a_x [cap_x 1]
+rect m6 [expr {[cap_x 0] - 0.82}] [expr {$row_b - 0.82}] [expr {[cap_x 4] + 0.82}] [expr {$row_b + 0.82}]
+rect m6 [expr {[cap_x 1] - 0.82}] [expr {$row_a - 0.82}] [expr {[cap_x 2] + 0.82}] [expr {$row_a + 0.82}]
+rect m6 [expr {$a_x - 0.82}] $exit_a [expr {$a_x + 0.82}] $row_b
+top_via $a_x $exit_a
+via via4 $a_x $exit_a
+
+# Bridge the bottom plates of rbl along their top edge and take rbl up
 for {set k 0} {$k < 4} {incr k} {
-    set cx [expr {$cap_x0 + $k * $cap_pitch}]
-    rect m5 [expr {$cx + 1.6}] [expr {$row_b + 1.0}] [expr {$cx + $cap_pitch - 1.6}] [expr {$row_b + 1.6}]
+    rect m5 [expr {[cap_x $k] + 1.6}] [expr {$row_b + 1.0}] [expr {[cap_x [expr {$k + 1}]] - 1.6}] [expr {$row_b + 1.6}]
 }
-foreach k {1 3} {
-    set cx [expr {$cap_x0 + $k * $cap_pitch}]
-    rect m5 [expr {$cx - 1.6}] [expr {$row_a + 1.6}] [expr {$cx + 1.6}] [expr {$row_b - 1.6}]
-}
-set a_x 1.35
-rect m5 [expr {$a_x - 0.3}] [expr {$row_b - 0.5}] [expr {$cap_x0 - 1.6}] [expr {$row_b + 0.5}]
-via via4 $a_x $row_b
-
-# Take rbl off the top plates
-rect m6 [expr {$rbl_x - 0.82}] $row_b [expr {$rbl_x + 0.82}] [expr {$row_b + 3.42}]
 set exit_b [expr {$row_b + 2.6}]
-rect m5 [expr {$rbl_x - 0.31}] [expr {$exit_b - 0.31}] [expr {$rbl_x + 0.31}] [expr {$exit_b + 0.31}]
-rect via5 [expr {$rbl_x - 0.31}] [expr {$exit_b - 0.31}] [expr {$rbl_x + 0.31}] [expr {$exit_b + 0.31}]
+rect m5 [expr {$rbl_x - 0.31}] [expr {$row_b + 1.0}] [expr {$rbl_x + 0.31}] [expr {$exit_b + 0.31}]
 via via4 $rbl_x $exit_b
 
-# Take the lower row's top plates down through TopVia1 and its bottom plates
-# out on a tab, joining SF1 to SF2 and SR1 to SR2 in metal 5
-set exit_a [expr {$row_a - 2.6}]
-for {set k 0} {$k < 5} {incr k} {
-    set cx [expr {$cap_x0 + $k * $cap_pitch}]
-    rect m6 [expr {$cx - 0.82}] [expr {$exit_a - 0.82}] [expr {$cx + 0.82}] $row_a
-    rect m5 [expr {$cx - 0.31}] [expr {$exit_a - 0.31}] [expr {$cx + 0.31}] [expr {$exit_a + 0.31}]
-    rect via5 [expr {$cx - 0.31}] [expr {$exit_a - 0.31}] [expr {$cx + 0.31}] [expr {$exit_a + 0.31}]
-}
-foreach k {0 2 4} {
-    set cx [expr {$cap_x0 + $k * $cap_pitch}]
-    rect m5 [expr {$cx + 1.0}] [expr {$exit_a - 0.31}] [expr {$cx + 1.6}] [expr {$row_a - 1.6}]
-}
-foreach k {0 2} {
-    set cx [expr {$cap_x0 + $k * $cap_pitch}]
-    rect m5 [expr {$cx + 1.0}] [expr {$exit_a - 0.31}] [expr {$cx + $cap_pitch + 0.31}] [expr {$exit_a + 0.31}]
+# Join each step pair below the array, the top plate of SF1 (SR1) through
+# TopVia1 to the bottom plate of SF2 (SR2)
+foreach {net outer inner} {mf 0 1 mr 3 2} {
+    set ox [cap_x $outer]
+    set ix [cap_x $inner]
+    rect m6 [expr {$ox - 0.82}] $exit_a [expr {$ox + 0.82}] $row_a
+    top_via $ox $exit_a
+    if {$inner > $outer} {set tab [expr {$ix - 1.3}]} else {set tab [expr {$ix + 1.3}]}
+    rect m5 [expr {min($ox, $tab) - 0.31}] [expr {$exit_a - 0.31}] [expr {max($ox, $tab) + 0.31}] [expr {$exit_a + 0.31}]
+    rect m5 [expr {$tab - 0.3}] $exit_a [expr {$tab + 0.3}] [expr {$row_a - 1.6}]
+    via via4 $ox $exit_a
+    set exits($net) $ox
 }
 
+# Take the step lines off the outer bottom plates
+foreach net {stepf stepr} k {0 3} sign {-1 1} {
+    set tab [expr {[cap_x $k] + $sign * 1.3}]
+    rect m5 [expr {$tab - 0.3}] [expr {$exit_a - 0.31}] [expr {$tab + 0.3}] [expr {$row_a - 1.6}]
+    via via4 $tab $exit_a 0.3 0.5
+    label_port $net m4 $tab [expr {$exit_a - 0.2}]
+}
+
+# Take b off the top plate of C2 and x off its bottom plate
+set b_x [cap_x 4]
+rect m6 [expr {$b_x - 0.82}] $exit_a [expr {$b_x + 0.82}] $row_a
+top_via $b_x $exit_a
+via via4 $b_x $exit_a
+set x_x [expr {[cap_x 4] - 1.3}]
+rect m5 [expr {$x_x - 0.3}] [expr {$exit_a - 0.31}] [expr {$x_x + 0.3}] [expr {$row_a - 1.6}]
+via via4 $x_x $exit_a
+set exits(a) $a_x
+set exits(b) $b_x
+set exits(x) $x_x
+
 # Run the exits down to the sense amplifier's tracks in metal 4
-set mf_x [expr {$cap_x0 + 1.3}]
-set mr_x [expr {$cap_x0 + 2.6 * $cap_pitch}]
-set x_x [expr {$cap_x0 + 4 * $cap_pitch}]
-set b_x [expr {$cap_x0 + 4 * $cap_pitch + 1.3}]
-foreach {net px py} [list a $a_x $row_b mf $mf_x $exit_a mr $mr_x $exit_a x $x_x $exit_a b $b_x $exit_a] {
-    if {$net ne "a"} {via via4 $px $py}
+foreach net {a mf mr x b} {
+    set px $exits($net)
     set ty [dict get $tracks $net]
-    vline m4 $px $py $ty
+    vline m4 $px $exit_a $ty
     via via3 $px $ty
     span $net $px
-}
-foreach net {stepf stepr} k {0 2} {
-    set cx [expr {$cap_x0 + $k * $cap_pitch}]
-    via via4 $cx $exit_a 0.3 0.5
-    label_port $net m4 $cx [expr {$exit_a - 0.2}]
 }
 
 # Draw and label the sense amplifier's tracks
@@ -540,9 +553,14 @@ vline m4 $vdd_x $pre_vdd $array_top
 via via3 $vdd_x $pre_vdd
 via via3 $vss_x $pre_vss
 
-# Land the vss rail on the Via3 of a pin of the lower sense amplifier row,
-# as a second Via3 beside it would be too close
-vline m4 $vss_x $sa_vss $array_top
+vline m4 $vss_x $pre_vss $array_top
+
+# Join the sense amplifier's vss to the precharge track along the right
+# edge, to keep supply metal out from under the capacitor array
+set edge_x [expr {$width - 0.45}]
+vline m4 $edge_x $sa_vss $pre_vss
+via via3 $edge_x $sa_vss
+via via3 $edge_x $pre_vss
 
 # Run the write bitlines
 foreach net {wbl wblb} {
@@ -552,7 +570,7 @@ foreach net {wbl wblb} {
 }
 
 # Join the cells' supply rails on the precharge tracks
-foreach net {vss vdd} y [list $pre_vss $pre_vdd] shield [list $vss_x $vdd_x] {
+foreach net {vss vdd} y [list $pre_vss $pre_vdd] shield [list [list $vss_x $edge_x] $vdd_x] {
     set xs [lsort -unique -real [dict get $rails $net]]
     foreach x $xs {
         vline m4 $x $y $array_top
