@@ -246,19 +246,29 @@ proc draw_tracks {extent} {
             set x1 [expr {min($x1, $s1)}]
             set x2 [expr {max($x2, $s2)}]
         }
+
+        # Lengthen a track that only turns a via to the metal 3 area
+        if {$x2 - $x1 < 0.2} {
+            set middle [expr {($x1 + $x2) / 2}]
+            set x1 [expr {$middle - 0.1}]
+            set x2 [expr {$middle + 0.1}]
+        }
         rect m3 [expr {$x1 - 0.15}] [expr {$y - $::track / 2}] [expr {$x2 + 0.15}] [expr {$y + $::track / 2}]
     }
 }
 
-# Start a channel with its tracks from the bottom up
+# Start a channel with its tracks from the bottom up. Nets grouped in one
+# slot share a track height over separate spans, and "-" leaves a slot empty.
 proc channel {names y0 pitch} {
     global tracks spans links
     set tracks [dict create]
     set spans [dict create]
     set links [dict create]
     set y $y0
-    foreach net $names {
-        dict set tracks $net $y
+    foreach slot $names {
+        foreach net $slot {
+            if {$net ne "-"} {dict set tracks $net $y}
+        }
         set y [expr {$y + $pitch}]
     }
 }
@@ -282,18 +292,18 @@ set rbl_x 9.0
 set vdd_x 7.9
 set vss_x 10.1
 
-# Draw the lower sense amplifier row, gates below and pins up in metal 4
+# Draw the lower sense amplifier row, gates below and pins up in metal 4.
+# The channel keeps a at the top, beside the upper row, with an empty slot
+# and b between it and x.
 puts "santrip_column: sense amplifier"
 set row0 1.4
-channel {open_n park park_n reg stepz vbn vbp az az_n open o ob dout vddsa y b x mr mf a vss} \
+channel {open_n park park_n reg stepz vbn vbp az az_n open o ob dout vddsa vss y x - b {mf a mr}} \
     [expr {$row0 + 0.95}] $pitch
-linked r5 om kn kp on
+linked om kn kp on
 set x 0.8
 tap ptap $x [expr {$row0 - 0.5}] vss m4
 set x 1.85
 foreach {kind w l nets} {
-    nmos 0.5 0.13 {a x r5}
-    nmos 1 0.13 {r5 reg y}
     nmos 0.3 0.13 {vss y om}
     nmos 0.3 0.13 {om open o}
     nmos 0.15 0.13 {o open_n kn}
@@ -320,6 +330,8 @@ foreach {kind w l nets} {
     pmos 0.15 0.13 {kp open o}
     pmos 0.6 0.13 {o open_n on}
     pmos 0.6 0.13 {on y vddsa}
+    pmos 0.15 0.13 {y az_n b}
+    pmos 0.3 0.13 {b park_n vddsa}
 } {
     place $kind $w $l down $x $row0 $nets
     set x [expr {$x + 1.55}]
@@ -327,59 +339,38 @@ foreach {kind w l nets} {
 rect nwell $nwell0 [expr {$row0 - 2.2}] [expr {$x - 0.775}] [expr {$row0 + 0.35}]
 draw_links
 
-# Draw the upper row, gates above and pins down in metal 2. The input
-# devices of both stages take their gates down in metal 4, off the device.
-set row1 [expr {[dict get $tracks vss] + 0.95}]
-linked t1 t2
-set x 0.8
-tap ptap $x [expr {$row1 + 0.5}] vss m2
-set x 2.0
-foreach {kind w l nets gate_layer} {
-    nmos 0.15 0.5 {vss stepz mf} m2
-    nmos 0.15 0.5 {mr stepz vss} m2
-    nmos 0.66 0.4 {vss vbn t1} m2
-    nmos 2 0.13 {t1 a x} m4
+# Draw the upper row, gates above and pins down in metal 2. The devices on
+# a sit together under the exit of a from the array, with the regeneration
+# pair beside them to keep r5 short. The input devices of both stages take
+# their gates down in metal 4, off the device.
+set row1 [expr {[dict get $tracks a] + 0.95}]
+linked t1 t2 r5
+tap ptap 0.8 [expr {$row1 + 0.5}] vss m2
+foreach {kind w l nets gate_layer x} {
+    nmos 0.15 0.5 {vss stepz mf} m2 2.0
+    nmos 1 0.13 {y reg r5} m2 3.75
+    nmos 0.5 0.13 {r5 x a} m2 5.3
+    nmos 0.5 0.13 {a park vss} m2 6.85
+    nmos 0.45 0.13 {a az x} m2 8.4
+    nmos 0.66 0.4 {vss vbn t1} m2 10.0
+    nmos 2 0.13 {t1 a x} m4 11.6
+    pmos 4 0.13 {x a vddsa} m4 13.2
+    pmos 1.5 0.13 {a az_n x} m2 14.75
+    pmos 1.32 0.4 {vddsa vbp t2} m2 16.85
+    pmos 2 0.13 {t2 b y} m4 18.45
+    nmos 1 0.13 {y b vss} m4 20.1
+    nmos 0.15 0.5 {mr stepz vss} m2 21.75
+    nmos 0.5 0.13 {b az y} m2 23.4
 } {
     place $kind $w $l up $x $row1 $nets $gate_layer
-    if {$l > 0.45} {set x [expr {$x + 1.75}]} else {set x [expr {$x + 1.6}]}
 }
-set nwell1 [expr {$x - 0.775}]
-foreach {kind w l nets gate_layer} {
-    pmos 4 0.13 {vddsa a x} m4
-    pmos 1.5 0.13 {x az_n a} m2
-    pmos 0.15 0.13 {b az_n y} m2
-    pmos 0.3 0.13 {b park_n vddsa} m2
-} {
-    place $kind $w $l up $x $row1 $nets $gate_layer
-    set x [expr {$x + 1.55}]
-}
-set x [expr {$x - 0.5}]
-tap ntap $x [expr {$row1 + 0.5}] vddsa m2
-set x [expr {$x + 1.05}]
-foreach {kind w l nets gate_layer} {
-    pmos 1.32 0.4 {vddsa vbp t2} m2
-    pmos 2 0.13 {t2 b y} m4
-} {
-    place $kind $w $l up $x $row1 $nets $gate_layer
-    set x [expr {$x + 1.55}]
-}
-rect nwell $nwell1 [expr {$row1 - 0.35}] [expr {$x - 0.775}] [expr {$row1 + 5.0}]
-set x [expr {$x + 0.1}]
-foreach {kind w l nets gate_layer} {
-    nmos 1 0.13 {y b vss} m4
-    nmos 0.5 0.13 {b az y} m2
-    nmos 0.45 0.13 {a az x} m2
-    nmos 0.5 0.13 {a park vss} m2
-} {
-    place $kind $w $l up $x $row1 $nets $gate_layer
-    set x [expr {$x + 1.55}]
-}
-set x [expr {$x - 0.5}]
-tap ptap $x [expr {$row1 + 0.5}] vss m2
+tap ntap 15.8 [expr {$row1 + 0.5}] vddsa m2
+tap ptap 24.65 [expr {$row1 + 0.5}] vss m2
+rect nwell [expr {11.6 + 0.775}] [expr {$row1 - 0.35}] [expr {18.45 + 0.775}] [expr {$row1 + 5.0}]
 draw_links
 
 # Place the capacitor array of 2 um MIM units, the coupling units in the
-# upper row and the step pairs and the interstage unit in the lower row
+# upper row and SF1, SF2, C2, SR2 and SR1 in the lower row
 puts "santrip_column: capacitor array"
 set cap_x0 3.2
 set cap_pitch 4.4
@@ -407,14 +398,14 @@ proc top_via {x y} {
     rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
 }
 
-# Join the top plates of a in TopMetal1 along each row and through SF2,
-# whose plate also takes a out below the array. TopMetal1 keeps 0.6 um off
-# every other plate, so it can't run down the 1.2 um gaps.
+# Join the top plates of a in TopMetal1 along the upper row and down through
+# SF2 and SR2, and take a out below SF2. TopMetal1 keeps 0.6 um off every
+# other plate, so it can't run down the 1.2 um gaps.
 set exit_a [expr {$row_a - 2.6}]
 set a_x [cap_x 1]
 rect m6 [expr {[cap_x 0] - 0.82}] [expr {$row_b - 0.82}] [expr {[cap_x 4] + 0.82}] [expr {$row_b + 0.82}]
-rect m6 [expr {[cap_x 1] - 0.82}] [expr {$row_a - 0.82}] [expr {[cap_x 2] + 0.82}] [expr {$row_a + 0.82}]
 rect m6 [expr {$a_x - 0.82}] $exit_a [expr {$a_x + 0.82}] $row_b
+rect m6 [expr {[cap_x 3] - 0.82}] $row_a [expr {[cap_x 3] + 0.82}] $row_b
 top_via $a_x $exit_a
 via via4 $a_x $exit_a
 
@@ -427,40 +418,48 @@ rect m5 [expr {$rbl_x - 0.31}] [expr {$row_b + 1.0}] [expr {$rbl_x + 0.31}] [exp
 via via4 $rbl_x $exit_b
 
 # Join each step pair below the array, the top plate of SF1 (SR1) through
-# TopVia1 to the bottom plate of SF2 (SR2)
-foreach {net outer inner} {mf 0 1 mr 3 2} {
+# TopVia1 to the bottom plate of SF2 (SR2), and drop it over its discharge
+# device
+foreach {net outer inner drop} {mf 0 1 3.2 mr 4 3 21.15} {
     set ox [cap_x $outer]
     set ix [cap_x $inner]
     rect m6 [expr {$ox - 0.82}] $exit_a [expr {$ox + 0.82}] $row_a
     top_via $ox $exit_a
     if {$inner > $outer} {set tab [expr {$ix - 1.3}]} else {set tab [expr {$ix + 1.3}]}
-    rect m5 [expr {min($ox, $tab) - 0.31}] [expr {$exit_a - 0.31}] [expr {max($ox, $tab) + 0.31}] [expr {$exit_a + 0.31}]
+    set ends [list $ox $tab $drop]
+    rect m5 [expr {[tcl::mathfunc::min {*}$ends] - 0.31}] [expr {$exit_a - 0.31}] \
+        [expr {[tcl::mathfunc::max {*}$ends] + 0.31}] [expr {$exit_a + 0.31}]
     rect m5 [expr {$tab - 0.3}] $exit_a [expr {$tab + 0.3}] [expr {$row_a - 1.6}]
-    via via4 $ox $exit_a
-    set exits($net) $ox
+    via via4 $drop $exit_a
+    set exits($net) $drop
 }
 
 # Take the step lines off the outer bottom plates
-foreach net {stepf stepr} k {0 3} sign {-1 1} {
+foreach net {stepf stepr} k {0 4} sign {-1 1} {
     set tab [expr {[cap_x $k] + $sign * 1.3}]
     rect m5 [expr {$tab - 0.3}] [expr {$exit_a - 0.31}] [expr {$tab + 0.3}] [expr {$row_a - 1.6}]
     via via4 $tab $exit_a 0.3 0.5
     label_port $net m4 $tab [expr {$exit_a - 0.2}]
 }
 
-# Take b off the top plate of C2 and x off its bottom plate
-set b_x [cap_x 4]
-rect m6 [expr {$b_x - 0.82}] $exit_a [expr {$b_x + 0.82}] $row_a
-top_via $b_x $exit_a
-via via4 $b_x $exit_a
-set x_x [expr {[cap_x 4] - 1.3}]
-rect m5 [expr {$x_x - 0.3}] [expr {$exit_a - 0.31}] [expr {$x_x + 0.3}] [expr {$row_a - 1.6}]
+# Take x off the bottom plate of C2, and b off its top plate and under the
+# x exit to the second stage
+set x_tab [expr {[cap_x 2] + 1.3}]
+set x_x 15.5
+rect m5 [expr {$x_tab - 0.3}] [expr {$exit_a - 0.31}] [expr {$x_tab + 0.3}] [expr {$row_a - 1.6}]
+rect m5 [expr {$x_tab - 0.3}] [expr {$exit_a - 0.31}] [expr {$x_x + 0.31}] [expr {$exit_a + 0.31}]
 via via4 $x_x $exit_a
+set b_y [expr {$exit_a - 1.0}]
+set b_x 16.4
+rect m6 [expr {[cap_x 2] - 0.82}] $b_y [expr {[cap_x 2] + 0.82}] $row_a
+top_via [cap_x 2] $b_y
+rect m5 [expr {[cap_x 2] - 0.31}] [expr {$b_y - 0.31}] [expr {$b_x + 0.31}] [expr {$b_y + 0.31}]
+via via4 $b_x $b_y
 set exits(a) $a_x
-set exits(b) $b_x
 set exits(x) $x_x
 
 # Run the exits down to the sense amplifier's tracks in metal 4
+set exits(b) $b_x
 foreach net {a mf mr x b} {
     set px $exits($net)
     set ty [dict get $tracks $net]
