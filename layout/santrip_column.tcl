@@ -293,80 +293,66 @@ set vdd_x 7.9
 set vss_x 10.1
 
 # Draw the lower sense amplifier row, gates below and pins up in metal 4.
-# The channel keeps a at the top, beside the upper row, with an empty slot
-# and b between it and x.
+# The channel keeps a at the top, beside the upper row, with b and an empty
+# slot between it and x. y shares the slot of x beyond the end of x, clear
+# of b.
 puts "santrip_column: sense amplifier"
 set row0 1.4
-channel {open_n park park_n reg stepz vbn vbp az az_n open o ob dout vddsa vss y x - b {mf a mr}} \
+channel {open_n park park_n reg stepz vbn vbp az az_n open o ob dout vddsa r5 vss - {x y} - b {mf a mr}} \
     [expr {$row0 + 0.95}] $pitch
 linked om kn kp on
-set x 0.8
-tap ptap $x [expr {$row0 - 0.5}] vss m4
-set x 1.85
-foreach {kind w l nets} {
-    nmos 0.3 0.13 {vss y om}
-    nmos 0.3 0.13 {om open o}
-    nmos 0.15 0.13 {o open_n kn}
-    nmos 0.15 0.13 {kn ob vss}
-    nmos 0.15 0.13 {ob o vss}
-    nmos 0.6 0.13 {dout o vss}
+tap ptap 0.8 [expr {$row0 - 0.5}] vss m4
+foreach {kind w l nets x} {
+    nmos 0.15 0.13 {o open_n kn} 1.85
+    nmos 0.15 0.13 {kn ob vss} 3.4
+    nmos 0.15 0.13 {ob o vss} 4.95
+    nmos 0.6 0.13 {dout o vss} 6.5
+    pmos 1.2 0.13 {dout o vddsa} 8.05
+    pmos 0.3 0.13 {ob o vddsa} 9.6
+    pmos 0.15 0.13 {vddsa ob kp} 11.7
+    pmos 0.15 0.13 {kp open o} 13.25
+    pmos 0.3 0.13 {b park_n vddsa} 14.8
+    pmos 0.15 0.13 {b az_n y} 16.35
+    pmos 0.6 0.13 {o open_n on} 17.9
+    pmos 0.6 0.13 {on y vddsa} 19.45
+    nmos 0.3 0.13 {vss y om} 21.1
+    nmos 0.3 0.13 {om open o} 22.65
 } {
     place $kind $w $l down $x $row0 $nets
-    set x [expr {$x + 1.55}]
 }
-set nwell0 [expr {$x - 0.775}]
-foreach {kind w l nets} {
-    pmos 1.2 0.13 {dout o vddsa}
-    pmos 0.3 0.13 {ob o vddsa}
-} {
-    place $kind $w $l down $x $row0 $nets
-    set x [expr {$x + 1.55}]
-}
-set x [expr {$x - 0.5}]
-tap ntap $x [expr {$row0 - 0.5}] vddsa m4
-set x [expr {$x + 1.05}]
-foreach {kind w l nets} {
-    pmos 0.15 0.13 {vddsa ob kp}
-    pmos 0.15 0.13 {kp open o}
-    pmos 0.6 0.13 {o open_n on}
-    pmos 0.6 0.13 {on y vddsa}
-    pmos 0.15 0.13 {y az_n b}
-    pmos 0.3 0.13 {b park_n vddsa}
-} {
-    place $kind $w $l down $x $row0 $nets
-    set x [expr {$x + 1.55}]
-}
-rect nwell $nwell0 [expr {$row0 - 2.2}] [expr {$x - 0.775}] [expr {$row0 + 0.35}]
+tap ntap 10.65 [expr {$row0 - 0.5}] vddsa m4
+tap ptap 23.7 [expr {$row0 - 0.5}] vss m4
+rect nwell [expr {8.05 - 0.775}] [expr {$row0 - 2.2}] [expr {19.45 + 0.775}] [expr {$row0 + 0.35}]
 draw_links
 
 # Draw the upper row, gates above and pins down in metal 2. The devices on
-# a sit together under the exit of a from the array, with the regeneration
-# pair beside them to keep r5 short. The input devices of both stages take
-# their gates down in metal 4, off the device.
+# a sit together under the exit of a from the array, and those on y with
+# the regeneration switch under the second stage. The input devices of both
+# stages take their gates down in metal 4, off the device.
 set row1 [expr {[dict get $tracks a] + 0.95}]
-linked t1 t2 r5
+linked t1 t2
 tap ptap 0.8 [expr {$row1 + 0.5}] vss m2
 foreach {kind w l nets gate_layer x} {
     nmos 0.15 0.5 {vss stepz mf} m2 2.0
-    nmos 1 0.13 {y reg r5} m2 3.75
-    nmos 0.5 0.13 {r5 x a} m2 5.3
-    nmos 0.5 0.13 {a park vss} m2 6.85
-    nmos 0.45 0.13 {a az x} m2 8.4
-    nmos 0.66 0.4 {vss vbn t1} m2 10.0
-    nmos 2 0.13 {t1 a x} m4 11.6
-    pmos 4 0.13 {x a vddsa} m4 13.2
-    pmos 1.5 0.13 {a az_n x} m2 14.75
-    pmos 1.32 0.4 {vddsa vbp t2} m2 16.85
-    pmos 2 0.13 {t2 b y} m4 18.45
-    nmos 1 0.13 {y b vss} m4 20.1
-    nmos 0.15 0.5 {mr stepz vss} m2 21.75
-    nmos 0.5 0.13 {b az y} m2 23.4
+    nmos 0.5 0.13 {r5 x a} m2 3.75
+    nmos 0.5 0.13 {a park vss} m2 5.3
+    nmos 0.45 0.13 {a az x} m2 6.85
+    nmos 0.66 0.4 {vss vbn t1} m2 8.45
+    nmos 2 0.13 {t1 a x} m4 10.05
+    pmos 4 0.13 {x a vddsa} m4 11.65
+    pmos 1.5 0.13 {a az_n x} m2 13.2
+    pmos 1.32 0.4 {vddsa vbp t2} m2 15.3
+    pmos 2 0.13 {t2 b y} m4 16.9
+    nmos 1 0.13 {y b vss} m4 18.55
+    nmos 1 0.13 {y reg r5} m2 20.1
+    nmos 0.5 0.13 {y az b} m2 21.75
+    nmos 0.15 0.5 {mr stepz vss} m2 23.4
 } {
     place $kind $w $l up $x $row1 $nets $gate_layer
 }
-tap ntap 15.8 [expr {$row1 + 0.5}] vddsa m2
+tap ntap 14.25 [expr {$row1 + 0.5}] vddsa m2
 tap ptap 24.65 [expr {$row1 + 0.5}] vss m2
-rect nwell [expr {11.6 + 0.775}] [expr {$row1 - 0.35}] [expr {18.45 + 0.775}] [expr {$row1 + 5.0}]
+rect nwell [expr {11.65 - 0.775}] [expr {$row1 - 0.35}] [expr {16.9 + 0.775}] [expr {$row1 + 5.0}]
 draw_links
 
 # Place the capacitor array of 2 um MIM units, the coupling units in the
@@ -374,7 +360,7 @@ draw_links
 puts "santrip_column: capacitor array"
 set cap_x0 3.2
 set cap_pitch 4.4
-set row_a [expr {$row1 + 8.6}]
+set row_a [expr {$row1 + 6.4}]
 set row_b [expr {$row_a + 4.0}]
 load mim_unit
 box values 0 0 0 0
@@ -419,33 +405,33 @@ via via4 $rbl_x $exit_b
 
 # Join each step pair below the array, the top plate of SF1 (SR1) through
 # TopVia1 to the bottom plate of SF2 (SR2), and drop it over its discharge
-# device
-foreach {net outer inner drop} {mf 0 1 3.2 mr 4 3 21.15} {
+# device. The robust pair is joined lower, to pass under the exit of stepr.
+foreach {net outer inner drop level} [list mf 0 1 3.2 $exit_a mr 4 3 22.8 [expr {$exit_a - 1.0}]] {
     set ox [cap_x $outer]
     set ix [cap_x $inner]
-    rect m6 [expr {$ox - 0.82}] $exit_a [expr {$ox + 0.82}] $row_a
-    top_via $ox $exit_a
+    rect m6 [expr {$ox - 0.82}] $level [expr {$ox + 0.82}] $row_a
+    top_via $ox $level
     if {$inner > $outer} {set tab [expr {$ix - 1.3}]} else {set tab [expr {$ix + 1.3}]}
     set ends [list $ox $tab $drop]
-    rect m5 [expr {[tcl::mathfunc::min {*}$ends] - 0.31}] [expr {$exit_a - 0.31}] \
-        [expr {[tcl::mathfunc::max {*}$ends] + 0.31}] [expr {$exit_a + 0.31}]
-    rect m5 [expr {$tab - 0.3}] $exit_a [expr {$tab + 0.3}] [expr {$row_a - 1.6}]
-    via via4 $drop $exit_a
-    set exits($net) $drop
+    rect m5 [expr {[tcl::mathfunc::min {*}$ends] - 0.31}] [expr {$level - 0.31}] \
+        [expr {[tcl::mathfunc::max {*}$ends] + 0.31}] [expr {$level + 0.31}]
+    rect m5 [expr {$tab - 0.3}] $level [expr {$tab + 0.3}] [expr {$row_a - 1.6}]
+    via via4 $drop $level
+    set exits($net) [list $drop $level]
 }
 
 # Take the step lines off the outer bottom plates
-foreach net {stepf stepr} k {0 4} sign {-1 1} {
+foreach net {stepf stepr} k {0 4} sign {-1 -1} {
     set tab [expr {[cap_x $k] + $sign * 1.3}]
     rect m5 [expr {$tab - 0.3}] [expr {$exit_a - 0.31}] [expr {$tab + 0.3}] [expr {$row_a - 1.6}]
     via via4 $tab $exit_a 0.3 0.5
     label_port $net m4 $tab [expr {$exit_a - 0.2}]
 }
 
-# Take x off the bottom plate of C2, and b off its top plate and under the
-# x exit to the second stage
+# Take x off the bottom plate of C2, and b off its top plate, under the x
+# exit and onto the gate line of M3
 set x_tab [expr {[cap_x 2] + 1.3}]
-set x_x 15.5
+set x_x 15.0
 rect m5 [expr {$x_tab - 0.3}] [expr {$exit_a - 0.31}] [expr {$x_tab + 0.3}] [expr {$row_a - 1.6}]
 rect m5 [expr {$x_tab - 0.3}] [expr {$exit_a - 0.31}] [expr {$x_x + 0.31}] [expr {$exit_a + 0.31}]
 via via4 $x_x $exit_a
@@ -455,15 +441,16 @@ rect m6 [expr {[cap_x 2] - 0.82}] $b_y [expr {[cap_x 2] + 0.82}] $row_a
 top_via [cap_x 2] $b_y
 rect m5 [expr {[cap_x 2] - 0.31}] [expr {$b_y - 0.31}] [expr {$b_x + 0.31}] [expr {$b_y + 0.31}]
 via via4 $b_x $b_y
-set exits(a) $a_x
-set exits(x) $x_x
+rect m4 [expr {$b_x - 0.15}] [expr {$b_y - 0.15}] 17.0 [expr {$b_y + 0.15}]
+set exits(a) [list $a_x $exit_a]
+set exits(x) [list $x_x $exit_a]
+set exits(b) [list 16.9 $b_y]
 
 # Run the exits down to the sense amplifier's tracks in metal 4
-set exits(b) $b_x
 foreach net {a mf mr x b} {
-    set px $exits($net)
+    lassign $exits($net) px py
     set ty [dict get $tracks $net]
-    vline m4 $px $exit_a $ty
+    vline m4 $px $py $ty
     via via3 $px $ty
     span $net $px
 }
