@@ -311,23 +311,23 @@ foreach {kind w l nets x} {
     pmos 0.3 0.13 {ob o vddsa} 9.6
     pmos 0.15 0.13 {vddsa ob kp} 11.7
     pmos 0.15 0.13 {kp open o} 13.25
-    pmos 0.3 0.13 {b park_n vddsa} 14.8
-    pmos 0.15 0.13 {b az_n y} 16.35
-    pmos 0.6 0.13 {o open_n on} 17.9
-    pmos 0.6 0.13 {on y vddsa} 19.45
-    nmos 0.3 0.13 {vss y om} 21.1
-    nmos 0.3 0.13 {om open o} 22.65
+    pmos 0.6 0.13 {o open_n on} 14.8
+    pmos 0.6 0.13 {on y vddsa} 16.35
+    pmos 0.3 0.13 {b park_n vddsa} 17.9
+    nmos 0.3 0.13 {vss y om} 19.55
+    nmos 0.3 0.13 {om open o} 21.1
+    nmos 1 0.13 {y reg r5} 22.65
 } {
     place $kind $w $l down $x $row0 $nets
 }
 tap ntap 10.65 [expr {$row0 - 0.5}] vddsa m4
 tap ptap 23.7 [expr {$row0 - 0.5}] vss m4
-rect nwell [expr {8.05 - 0.775}] [expr {$row0 - 2.2}] [expr {19.45 + 0.775}] [expr {$row0 + 0.35}]
+rect nwell [expr {8.05 - 0.775}] [expr {$row0 - 2.2}] [expr {17.9 + 0.775}] [expr {$row0 + 0.35}]
 draw_links
 
 # Draw the upper row, gates above and pins down in metal 2. The devices on
-# a sit together under the exit of a from the array, and those on y with
-# the regeneration switch under the second stage. The input devices of both
+# a sit together under the exit of a from the array, and the second stage
+# with both its switches beside them. The input devices of both
 # stages take their gates down in metal 4, off the device.
 set row1 [expr {[dict get $tracks a] + 0.95}]
 linked t1 t2
@@ -343,16 +343,16 @@ foreach {kind w l nets gate_layer x} {
     pmos 1.5 0.13 {a az_n x} m2 13.2
     pmos 1.32 0.4 {vddsa vbp t2} m2 15.3
     pmos 2 0.13 {t2 b y} m4 16.9
-    nmos 1 0.13 {y b vss} m4 18.55
-    nmos 1 0.13 {y reg r5} m2 20.1
-    nmos 0.5 0.13 {y az b} m2 21.75
-    nmos 0.15 0.5 {mr stepz vss} m2 23.4
+    pmos 0.15 0.13 {y az_n b} m2 18.45
+    nmos 1 0.13 {y b vss} m4 20.1
+    nmos 0.5 0.13 {y az b} m2 21.65
+    nmos 0.15 0.5 {mr stepz vss} m2 23.3
 } {
     place $kind $w $l up $x $row1 $nets $gate_layer
 }
 tap ntap 14.25 [expr {$row1 + 0.5}] vddsa m2
 tap ptap 24.65 [expr {$row1 + 0.5}] vss m2
-rect nwell [expr {11.65 - 0.775}] [expr {$row1 - 0.35}] [expr {16.9 + 0.775}] [expr {$row1 + 5.0}]
+rect nwell [expr {11.65 - 0.775}] [expr {$row1 - 0.35}] [expr {18.45 + 0.775}] [expr {$row1 + 5.0}]
 draw_links
 
 # Place the capacitor array of 2 um MIM units, the coupling units in the
@@ -406,7 +406,7 @@ via via4 $rbl_x $exit_b
 # Join each step pair below the array, the top plate of SF1 (SR1) through
 # TopVia1 to the bottom plate of SF2 (SR2), and drop it over its discharge
 # device. The robust pair is joined lower, to pass under the exit of stepr.
-foreach {net outer inner drop level} [list mf 0 1 3.2 $exit_a mr 4 3 22.8 [expr {$exit_a - 1.0}]] {
+foreach {net outer inner drop level} [list mf 0 1 3.2 $exit_a mr 4 3 22.7 [expr {$exit_a - 1.0}]] {
     set ox [cap_x $outer]
     set ix [cap_x $inner]
     rect m6 [expr {$ox - 0.82}] $level [expr {$ox + 0.82}] $row_a
