@@ -313,7 +313,7 @@ foreach {kind w l nets x} {
     pmos 0.15 0.13 {kp open o} 13.25
     pmos 0.6 0.13 {o open_n on} 14.8
     pmos 0.6 0.13 {on y vddsa} 16.35
-    pmos 0.3 0.13 {vddsa park_n b} 17.9
+    pmos 0.3 0.13 {b park_n vddsa} 17.9
     nmos 0.3 0.13 {vss y om} 19.55
     nmos 0.3 0.13 {om open o} 21.1
     nmos 1 0.13 {y reg r5} 22.65
