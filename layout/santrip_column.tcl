@@ -533,13 +533,12 @@ for {set i 0} {$i < 16} {incr i} {
 set array_top [expr {$array_y0 + 16 * $cell_height}]
 set first_pin [expr {$array_y0 + 0.25}]
 
-# Run rbl between the vdd and vss shields
+# Run rbl between the vdd and vss shields, from its exit off the array
 vline m4 $rbl_x $exit_b $array_top
-vline m4 $vdd_x $pre_vdd $array_top
+vline m4 $vdd_x $exit_b $array_top
+vline m4 $vss_x $exit_b $array_top
 via via3 $vdd_x $pre_vdd
 via via3 $vss_x $pre_vss
-
-vline m4 $vss_x $pre_vss $array_top
 
 # Join the sense amplifier's vss to the precharge track along the right
 # edge, to keep supply metal out from under the capacitor array
