@@ -2,6 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/santrip.toml
+COLUMN_CONFIG := signoff/column.toml
 
 SIGNOFF_JOBS ?= $(shell nproc)
 
@@ -53,13 +54,18 @@ function: all
 function-methods: all
 	$(PYTHON) -m santrip.methods $(CONFIG) build/function_methods --jobs $(METHODS_JOBS)
 
+# Both configurations run even when the first fails, so CI shows every verdict
+SIGNOFF_ALL = status=0; for config in $(COLUMN_CONFIG) $(CONFIG); do \
+		signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
+	done; exit $$status
+
 # Unit tests, then the whole sign-off
 test: all
 	$(PYTHON) -m pytest -q
-	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
+	$(SIGNOFF_ALL)
 
 signoff: all
-	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
+	$(SIGNOFF_ALL)
 
 # Trip point at every corner and both supplies, without mismatch
 trip-corners: all

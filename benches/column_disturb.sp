@@ -64,7 +64,7 @@ XCWD dout vss cparasitic c=5f
 * disturbance source
 * It stays flat until the first read has shown the armed window.
 Vdist dist 0 pwl(0 0 1n 0)
-XCD dist xcol.rbl cparasitic c=4f
+XCD dist xcol.rbl cparasitic c=5.6f
 
 .option method=gear reltol=1e-3 klu
 .param t_end=191n

@@ -34,7 +34,9 @@ xcwd dout vss cparasitic c=5f
 * the robust cycle is left out of the mismatch samples, which end at t_end
 * KLU, because the default solver finds no operating point for some samples
 .option method=gear reltol=1e-4 klu
-.tran 20p {t_end}
+* A 0.1 ns step limit moved one ff trip by 0.03 mV against the 20 ps print
+* step, at a third of the CPU time.
+.tran 20p {t_end} 0 0.1n
 .save v(clk) v(xcol.rbl) v(xcol.xsa.a) v(xcol.xsa.y)
 
 .control
