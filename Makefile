@@ -6,9 +6,10 @@ COLUMN_CONFIG := signoff/column.toml
 
 SIGNOFF_JOBS ?= $(shell nproc)
 
-# Integration of the whole-macro decks, tight or fast; CI runs tight, because
-# fast stopped a function run at sf (doc/failures.md)
-METHOD ?= tight
+# Integration of the whole-macro decks, tight or fast
+# CI runs fast. It stopped a function run at sf until the data bank's
+# clock-gate delay moved out of Icarus (doc/failures.md).
+METHOD ?= fast
 METHODS_JOBS ?= 2
 
 .PHONY: all function function-methods test signoff clean trip-corners hold-high method FORCE
@@ -95,6 +96,12 @@ build/layout/santrip_column.gds: layout/santrip_column.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "Magic wrote no $@" >&2; exit 1; }
 	@grep "santrip_column:" build/layout/magic.log
+
+# Read-bitline coupling to every other net, from the extracted column
+.PHONY: coupling
+coupling: layout
+	signoff extract $(COLUMN_CONFIG) santrip_column
+	$(PYTHON) -m santrip.coupling build/extracted/santrip_column.spice
 
 # Sense-amplifier charge per phase, one column at tt (outside CI)
 KIT_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models

@@ -1,7 +1,7 @@
 * Fast integration for the whole-macro decks
 * Gear with TMAX 0.2 ns, as the tight settings, and xtrtol 7. Trap, and
 * gear with TMAX 1 ns or 0.5 ns, each stopped the function bench with
-* "timestep too small" on a kit buffer at a sequencer output or on the
+* "timestep too small" on the kit buffer that carries rwl_en or on the
 * decode replica at ss, sf or fs (doc/failures.md).
 .option method=gear reltol=1e-3 klu
 .param tmax=0.2n

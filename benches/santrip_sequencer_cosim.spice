@@ -16,8 +16,7 @@
 * in the slow Liberty at 100 ps edges and 10 fF, plus 15% because 1.0 V lies
 * below its 1.08 V, so 0.60 ns. The buf_1 at each output takes 0.135 ns of
 * that in the same Liberty at 100 ps and 5 fF, 0.155 ns with the 15%, so
-* d_cosim adds the other 0.445 ns. The Verilog wrapper adds 0.45 ns to din_q
-* for the clock gate.
+* d_cosim adds the other 0.445 ns.
 * d_cosim maps the first node of a list to the most significant bit of the
 * vector, so both lists run from din15 down to clk and din_q15 to rwl_en.
 Asequencer
@@ -32,6 +31,29 @@ Asequencer
 .model sequencer_rtl d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/rtl/santrip_sequencer_cosim.vvp"] delay=0.445n
 
+* Add the clock-gate delay to the data bank
+* The gated clock that loads din_q adds 0.21 ns in the slow Liberty (lgcp_1
+* into 16 clock pins) and 0.43 ns in the gate netlist at ss, 1.0 V, -40 C.
+* The delay lives here rather than in Icarus, because an output that Icarus
+* schedules on its own makes d_cosim cut the SPICE step back to it.
+Adin_delay0 q_din_q0 q_din_d0 din_delay
+Adin_delay1 q_din_q1 q_din_d1 din_delay
+Adin_delay2 q_din_q2 q_din_d2 din_delay
+Adin_delay3 q_din_q3 q_din_d3 din_delay
+Adin_delay4 q_din_q4 q_din_d4 din_delay
+Adin_delay5 q_din_q5 q_din_d5 din_delay
+Adin_delay6 q_din_q6 q_din_d6 din_delay
+Adin_delay7 q_din_q7 q_din_d7 din_delay
+Adin_delay8 q_din_q8 q_din_d8 din_delay
+Adin_delay9 q_din_q9 q_din_d9 din_delay
+Adin_delay10 q_din_q10 q_din_d10 din_delay
+Adin_delay11 q_din_q11 q_din_d11 din_delay
+Adin_delay12 q_din_q12 q_din_d12 din_delay
+Adin_delay13 q_din_q13 q_din_d13 din_delay
+Adin_delay14 q_din_q14 q_din_d14 din_delay
+Adin_delay15 q_din_q15 q_din_d15 din_delay
+.model din_delay d_buffer(rise_delay=0.45n fall_delay=0.45n)
+
 * Convert the outputs
 * The ramps are the 20-80% output transitions of and2_1 and dfrbpq_1 in
 * the slow Liberty (0.09 ns and 0.07 ns) taken over the full swing.
@@ -40,8 +62,8 @@ Asequencer
 Aoutputs
 + [q_rwl_en q_wwl_en q_wdrv_en q_sa_en q_mode_q q_clk_c
 + q_addr_q0 q_addr_q1 q_addr_q2 q_addr_q3
-+ q_din_q0 q_din_q1 q_din_q2 q_din_q3 q_din_q4 q_din_q5 q_din_q6 q_din_q7
-+ q_din_q8 q_din_q9 q_din_q10 q_din_q11 q_din_q12 q_din_q13 q_din_q14 q_din_q15]
++ q_din_d0 q_din_d1 q_din_d2 q_din_d3 q_din_d4 q_din_d5 q_din_d6 q_din_d7
++ q_din_d8 q_din_d9 q_din_d10 q_din_d11 q_din_d12 q_din_d13 q_din_d14 q_din_d15]
 + [%vd(r_rwl_en vss) %vd(r_wwl_en vss) %vd(r_wdrv_en vss) %vd(r_sa_en vss)
 + %vd(r_mode_q vss) %vd(r_clk_c vss)
 + %vd(r_addr_q0 vss) %vd(r_addr_q1 vss) %vd(r_addr_q2 vss) %vd(r_addr_q3 vss)

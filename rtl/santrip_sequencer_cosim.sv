@@ -9,7 +9,6 @@ module santrip_sequencer_cosim (
 
     wire        rst_n_seen;
     wire [15:0] din_q;
-    reg  [15:0] din_q_late = '0;
 
     // Pass reset behind the time-zero start
     // The VPI layer sets every input before the registers wait on their
@@ -35,13 +34,6 @@ module santrip_sequencer_cosim (
         .din_q  (din_q)
     );
 
-    // Add the clock-gate delay to the data bank
-    // d_cosim gives every output one delay. The gated clock that loads din_q
-    // adds 0.21 ns in the slow Liberty (lgcp_1 into 16 clock pins) and
-    // 0.43 ns in the gate netlist at ss, 1.0 V, -40 C.
-    always @(din_q)
-        din_q_late <= #450 din_q;
-
-    assign pins_out[25:10] = din_q_late;
+    assign pins_out[25:10] = din_q;
 
 endmodule

@@ -80,7 +80,13 @@ With its reference taken after the trip step, the window_leakage row reads 55.8 
 At ff, 1.32 V, 125 C the row reads 71.7 mV and at tt 32.6 mV (`signoff sim disturb` at tt, ss, ff and sf). The kickback moves a and the bitline together, and node a keeps its charge, so it should reverse when x comes back to its trip and leave the trip point where it was; the trip bench measures the trip with the same kickback present. No run has separated the two yet. The row still counts it, and stays unmet in signoff/pending until the bench separates the two (for example by the droop with the worst data less the droop with no leaking cell, at the same corner) or the first stage is neutralised. Nothing has been changed for it yet.
 
 ## Faster integration failed the function bench at ss, sf and fs
-The fast settings first used trap with TMAX 1 ns and xtrtol 7. At tt, function_fast gave 0 errors in 15.7 CPU minutes against 40.8 with the tight settings (gear, TMAX 0.2 ns), but at fs it stopped at 876 ns with "timestep too small" on the inner node of a kit buffer at a sequencer output. With gear, TMAX 1 ns and xtrtol 7 it passed at fs (0 errors, 18.9 CPU minutes against 35.8 tight, every read word equal), at ff and in robust mode at fs, but stopped the same way at ss (639 ns, a kit buffer) and sf (1296 ns, the row decoder's replica). Gear with TMAX 1 ns and no xtrtol stopped at ss too (796 ns), so the long step, not xtrtol, is the cause. Gear with TMAX 0.5 ns and xtrtol 7 passed at ss and sf with 0 errors in 24.7 and 25.4 CPU minutes, but after the tails grew (trip sigma entry below) it stopped at sf in the clean-clone sign-off, at 556 ns, on the same kit buffer. Gear with TMAX 0.2 ns, as the tight setting, with xtrtol 7 added, then passed nine of the ten function runs of the next clean-clone sign-off in 21.9 to 24.7 CPU minutes each, but stopped function_robust at sf at 918 ns on the same kit buffer. Every failure is on a kit buffer's inner node at a sequencer output or on the decode replica, and only with xtrtol 7 or TMAX above 0.2 ns; the tight setting has not failed in any run. CI therefore runs the tight setting again, and the CPU budget stays open. The cause at the buffer has not been found. Each run was `signoff sim function_fast` (or function_robust) on a copy of the project with METHOD=fast, with up to eight runs sharing the machine, so the CPU times are those of a loaded machine. Not every corner and mode has been run with the final fast setting outside CI (DR-27).
+The fast settings first used trap with TMAX 1 ns and xtrtol 7. At tt, function_fast gave 0 errors in 15.7 CPU minutes against 40.8 with the tight settings (gear, TMAX 0.2 ns), but at fs it stopped at 876 ns with "timestep too small" on the inner node of a kit buffer at a sequencer output. With gear, TMAX 1 ns and xtrtol 7 it passed at fs (0 errors, 18.9 CPU minutes against 35.8 tight, every read word equal), at ff and in robust mode at fs, but stopped the same way at ss (639 ns, a kit buffer) and sf (1296 ns, the row decoder's replica). Gear with TMAX 1 ns and no xtrtol stopped at ss too (796 ns), so the long step, not xtrtol, is the cause. Gear with TMAX 0.5 ns and xtrtol 7 passed at ss and sf with 0 errors in 24.7 and 25.4 CPU minutes, but after the tails grew (trip sigma entry below) it stopped at sf in the clean-clone sign-off, at 556 ns, on the same kit buffer. Gear with TMAX 0.2 ns, as the tight setting, with xtrtol 7 added, then passed nine of the ten function runs of the next clean-clone sign-off in 21.9 to 24.7 CPU minutes each, but stopped function_robust at sf at 918 ns on the same kit buffer. Every failure is on a kit buffer's inner node at a sequencer output or on the decode replica, and only with xtrtol 7 or TMAX above 0.2 ns; the tight setting has not failed in any run. CI therefore ran the tight setting again for one landing. Each run was `signoff sim function_fast` (or function_robust) on a copy of the project with METHOD=fast, with up to eight runs sharing the machine, so the CPU times are those of a loaded machine. Not every corner and mode has been run with the final fast setting outside CI (DR-27).
+
+Three more attempts on the fast setting were run on copies of the function decks of the clean-clone run of commit 6cc0f49 (one ngspice run each by hand, up to eleven at once on eight cores; the runs were not kept):
+1. Newton iterations per time point raised from 10 to 40 (`itl4=40`). function_robust at sf with the fast setting stopped again at 917.6 ns on the same buffer node, and with TMAX 1 ns at 1376 ns. At tt with TMAX 1 ns it passed with 0 errors in 19.9 CPU minutes.
+2. Looser Newton tolerances (abstol 1e-10, vntol 1e-5) with the tight setting: 37.9 CPU minutes at tt against 38.5 for tight alone, with the same 31,758 time points, so they buy nothing.
+3. The 0.45 ns clock-gate delay of din_q moved out of Icarus into XSPICE d_buffer delays (benches/santrip_sequencer_cosim.spice), because an output that Icarus schedules on its own makes d_cosim cut the SPICE step back to it. With TMAX 1 ns and xtrtol 7, function_fast at ss still stopped at 639.6 ns on xseq.xorwl_en.net1, as before. With the fast setting (TMAX 0.2 ns and xtrtol 7), function_robust at sf, which had stopped at 917.6 ns, ran through, and so did both function benches at every other corner: 0 errors in all ten runs, 25 to 29 CPU minutes each with eleven runs sharing eight cores.
+Every failure stopped on the inner node of the kit buffer that carries rwl_en, with the step cut to about 1e-21 s, so Newton failed there at any step size; why the clock-gate delay in Icarus set it off is not understood. With xtrtol 7 the tt run takes 11,741 time points at TMAX 1 ns and 12,612 at TMAX 0.5 ns (with abstol 1e-10 and vntol 1e-5), against 31,758 for tight, so xtrtol is the lever and TMAX hardly matters. CI now runs the fast setting with the delay in XSPICE.
 
 ## Model misses reads of 1 at ss
 The model took only the read of 0 (wordline, bitline to the trip, amplifier, output). In the redesign a read of 1 is the slower one at ss: the output stage opens 3.51 ns after CLK, and DOUT rises 0.96 ns later, at 4.46 ns, while a read of 0 completes at 4.07 ns (model bench at ss, 1.0 V, 125 C, `signoff sim model --corner ss`, schematic). model_access was 16.9 and 17.3% at ss against 15%.
