@@ -98,7 +98,7 @@ On Debian 13, as root, these commands install what the tests need and run them:
     make all
     python3 -m pytest
 
-`--break-system-packages` lets pip install numpy and pytest for Debian's own python3, which is the one that signoff starts the measurement scripts with. Use the same python3 for both commands. The benches and the sign-off also need tools that no package provides: ngspice 45 built with XSPICE, OSDI and KLU (its ivlng library beside the code models), the IHP SG13G2 kit with its compiled OSDI models under `$PDK_ROOT` (default /opt/pdk), Yosys with read_slang built in, OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), and signoff. `.ci/run` installs the packages above and stops with a message that names any of these tools that is missing.
+`--break-system-packages` lets pip install numpy and pytest for Debian's own python3, which is the one that signoff starts the measurement scripts with. Use the same python3 for both commands. The benches and the sign-off also need tools that no package provides: ngspice 45 built with XSPICE, OSDI and KLU (its ivlng library beside the code models), the IHP SG13G2 kit with its compiled OSDI models under `$PDK_ROOT` (default /opt/pdk), Magic, Yosys with read_slang built in, OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), and signoff. `.ci/run` installs the packages above and stops with a message that names any of these tools that is missing.
 
 The main job runs the whole-macro function bench at the typical corner (sequencer in d_cosim, checkerboard written, read in a march that writes the inverse, then the inverse read):
 
@@ -110,13 +110,13 @@ The tests and the whole sign-off:
 
     make test
 
-`make test` runs pytest, then `signoff run signoff/santrip.toml` with one job for each core (`SIGNOFF_JOBS` overrides it). The `signoff` command is a tool that the project needs and does not ship; it must be on the PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+`make test` runs pytest, then `signoff run` on signoff/column.toml (the drawn column, kind analog) and on signoff/santrip.toml (the macro, kind models), each with one job for each core (`SIGNOFF_JOBS` overrides it). The second runs even when the first fails. The `signoff` command is a tool that the project needs and does not ship; it must be on the PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The whole-macro decks (function, access and the model's access path) take their integration settings from build/method.inc, which `make all` copies from benches/method_fast.inc or benches/method_tight.inc as `METHOD` says. CI uses the default, tight: gear, reltol 1e-3 and TMAX 0.2 ns. Fast is the same with xtrtol 7 (`make all METHOD=fast`); it stopped function_robust at sf with "timestep too small" in the last clean-clone run, so CI went back to tight, whose whole run has not been timed yet. Every run prints the settings it used on a line that starts with `method:`, and `.ci/run` prints the one it builds. `make function-methods` runs both function benches at every corner, fs first, once with each setting, and writes the errors, the reads that differ from the tight run and the CPU time of every run to build/function_methods/methods.md. It takes about ten CPU hours and is not part of CI; it has not been run in full (see Integration settings below).
+The whole-macro decks (function, access and the model's access path) take their integration settings from build/method.inc, which `make all` copies from benches/method_fast.inc or benches/method_tight.inc as `METHOD` says. CI uses the default, fast: gear, reltol 1e-3, TMAX 0.2 ns and xtrtol 7. Tight is the same without xtrtol (`make all METHOD=tight`) and takes about 1.5 times the CPU. Fast stopped function_robust at sf with "timestep too small" until the data bank's clock-gate delay moved out of Icarus into XSPICE (Integration settings below). Every run prints the settings it used on a line that starts with `method:`, and `.ci/run` prints the one it builds. `make function-methods` runs both function benches at every corner, fs first, once with each setting, and writes the errors, the reads that differ from the tight run and the CPU time of every run to build/function_methods/methods.md. It takes about eight CPU hours and is not part of CI; it has not been run as one target (the runs below were made one by one).
 
 Other targets: `make all` builds the sequencer simulation, its gate-level netlist, the bench stimuli and build/method.inc, and `make trip-corners` runs the trip bench without mismatch at every corner at 1.0 and 1.32 V. The sequencer's own checks run alone with `make -f rtl/rtl.mk sequencer-bench`, `sequencer-reset` and `sequencer-flow`.
 
-Tools used: ngspice 45 with the kit's OSDI models, Icarus Verilog (d_cosim through ivlng), Yosys with read_slang, OpenROAD-flow-scripts for the sequencer, Python 3 with numpy and pytest, and signoff. doc/plots.py, which draws the datasheet plot, also needs matplotlib.
+Tools used: ngspice 45 with the kit's OSDI models, Icarus Verilog (d_cosim through ivlng), Magic with the kit's rc file for the column layout, Yosys with read_slang, OpenROAD-flow-scripts for the sequencer, Python 3 with numpy and pytest, and signoff. doc/plots.py, which draws the datasheet plot, also needs matplotlib.
 
 ## Integration settings
 
@@ -142,7 +142,20 @@ Function runs of 2026-12-22 with each setting, each `signoff sim` on a copy of t
 | function_robust | tt, ss, ff, fs | gear, TMAX 0.2 ns, xtrtol 7 (same run) | 0 | no tight run | 23.5 to 24.2 |
 | function_robust | sf | gear, TMAX 0.2 ns, xtrtol 7 (same run) | stopped at 918 ns, timestep too small | | |
 
-The read data did not change in any run that finished. The remaining corners and modes with the final fast setting are run by CI itself (README results), and the tight setting has not been run at ss, ff and sf or in robust mode; `make function-methods` does both.
+Later runs of 2026-12-22 were made by hand on copies of the function decks of the clean-clone run of commit 6cc0f49 (one ngspice run each, up to eleven at once on eight cores, schematic with the column's estimated wire loads):
+
+| Bench | Corner | Setting | Errors | CPU min |
+|---|---|---|---|---|
+| function_fast | tt | tight | 0 | 38.5 |
+| function_fast | tt | tight with abstol 1e-10 and vntol 1e-5 | 0 | 37.9 |
+| function_fast | tt | gear, TMAX 1 ns, xtrtol 7, 40 Newton iterations a step | 0 | 19.9 |
+| function_fast | tt | gear, TMAX 0.5 ns, xtrtol 7, abstol 1e-10, vntol 1e-5, 40 iterations | 0 | 20.3 |
+| function_robust | sf | fast, 40 iterations | stopped at 917.6 ns, timestep too small | |
+| function_robust | sf | gear, TMAX 1 ns, xtrtol 7, 40 iterations | stopped at 1376 ns, timestep too small | |
+| function_fast | ss | gear, TMAX 1 ns, xtrtol 7, clock-gate delay in XSPICE | stopped at 639.6 ns, timestep too small | |
+| function_fast, function_robust | every corner | fast, clock-gate delay in XSPICE | 0 in all ten runs | 23.7 to 28.8 |
+
+The read data did not change in any run that finished: every run above with 0 errors read back exactly the words written. The last row is the setting that CI now uses.
 
 ## Simulation time
 
