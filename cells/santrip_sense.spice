@@ -11,11 +11,13 @@ XCC5 a rbl cap_cmim w=2u l=2u $ coupling unit
 * trip select, one series pair of units per step
 * The middle node of each pair is held at vss whenever its step line is low,
 * because a node between two capacitors alone has no operating point.
+* Both units of a pair turn their top plates to the middle node, to keep the
+* bottom plate and its wiring capacitance off it.
 XSF1 mf stepf cap_cmim w=2u l=2u $ fast pair, half a unit against five sets the fast trip near VDD/10
-XSF2 a mf cap_cmim w=2u l=2u $ fast pair
+XSF2 mf a cap_cmim w=2u l=2u $ fast pair
 XRF mf stepz vss vss sg13_lv_nmos w=0.15u l=0.5u $ long channel, leaks little while the pair carries the step
 XSR1 mr stepr cap_cmim w=2u l=2u $ robust pair, doubles the step in robust mode
-XSR2 a mr cap_cmim w=2u l=2u $ robust pair
+XSR2 mr a cap_cmim w=2u l=2u $ robust pair
 XRR mr stepz vss vss sg13_lv_nmos w=0.15u l=0.5u $ long channel, as XRF
 
 * first stage, NMOS side limited by the tail

@@ -298,7 +298,7 @@ set vss_x 10.1
 # of b.
 puts "santrip_column: sense amplifier"
 set row0 1.4
-channel {open_n park park_n reg stepz vbn vbp az az_n open o ob dout vddsa r5 vss - {x y} - b {mf a mr}} \
+channel {open_n park park_n reg stepz vbn vbp az az_n open o ob dout vddsa r5 vss - {x y} - b a} \
     [expr {$row0 + 0.95}] $pitch
 linked om kn kp on
 tap ptap 0.8 [expr {$row0 - 0.5}] vss m4
@@ -331,6 +331,11 @@ draw_links
 # stages take their gates down in metal 4, off the device.
 set row1 [expr {[dict get $tracks a] + 0.95}]
 linked t1 t2
+
+# Stack the middle nodes of the step pairs straight up from their pins, so
+# that they drop from the array without a track
+dict set rails mf {}
+dict set rails mr {}
 tap ptap 0.8 [expr {$row1 + 0.5}] vss m2
 foreach {kind w l nets gate_layer x} {
     nmos 0.15 0.5 {vss stepz mf} m2 2.0
@@ -359,7 +364,9 @@ draw_links
 # upper row and SF1, SF2, C2, SR2 and SR1 in the lower row
 puts "santrip_column: capacitor array"
 set cap_x0 3.2
-set cap_pitch 4.4
+# Keep the units 4.5 um apart, as a TopVia1 of a in a gap must clear the
+# contacts on both sides by 1.17 um
+set cap_pitch 4.5
 set row_a [expr {$row1 + 6.4}]
 set row_b [expr {$row_a + 4.0}]
 load mim_unit
@@ -384,15 +391,24 @@ proc top_via {x y} {
     rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
 }
 
-# Join the top plates of a in TopMetal1 along the upper row and down through
-# SF2 and SR2, and take a out below SF2. TopMetal1 keeps 0.6 um off every
-# other plate, so it can't run down the 1.2 um gaps.
+# Join the top plates of a in TopMetal1 along the upper row, and drop it
+# through TopVia1 in the gaps beside C2 onto the bottom plates of SF2 and
+# SR2. Take a out below SF2. TopMetal1 keeps 0.6 um off every other plate,
+# so it can't run down the 1.3 um gaps, and the vias sit as low in the strip
+# as its enclosure allows, to keep the metal 5 beside the rbl plates short.
 set exit_a [expr {$row_a - 2.6}]
 set a_x [cap_x 1]
 rect m6 [expr {[cap_x 0] - 0.82}] [expr {$row_b - 0.82}] [expr {[cap_x 4] + 0.82}] [expr {$row_b + 0.82}]
-rect m6 [expr {$a_x - 0.82}] $exit_a [expr {$a_x + 0.82}] $row_b
-rect m6 [expr {[cap_x 3] - 0.82}] $row_a [expr {[cap_x 3] + 0.82}] $row_b
-top_via $a_x $exit_a
+set a_via [expr {$row_b - 0.19}]
+foreach gap {1 2} plate {1 3} {
+    set gx [expr {[cap_x $gap] + $cap_pitch / 2}]
+    rect m5 [expr {$gx - 0.31}] [expr {$a_via - 0.31}] [expr {$gx + 0.31}] [expr {$a_via + 0.31}]
+    rect via5 [expr {$gx - 0.31}] [expr {$a_via - 0.31}] [expr {$gx + 0.31}] [expr {$a_via + 0.31}]
+    rect m5 [expr {$gx - 0.1}] [expr {$row_a + 1.4}] [expr {$gx + 0.1}] $a_via
+    if {$plate > $gap} {set edge [expr {[cap_x $plate] - 1.6}]} else {set edge [expr {[cap_x $plate] + 1.6}]}
+    rect m5 [expr {min($gx, $edge)}] [expr {$row_a + 1.4}] [expr {max($gx, $edge)}] [expr {$row_a + 1.7}]
+}
+rect m5 [expr {$a_x - 0.31}] [expr {$exit_a - 0.31}] [expr {$a_x + 0.31}] [expr {$row_a - 1.6}]
 via via4 $a_x $exit_a
 
 # Bridge the bottom plates of rbl along their top edge and take rbl up
@@ -403,21 +419,18 @@ set exit_b [expr {$row_b + 2.6}]
 rect m5 [expr {$rbl_x - 0.31}] [expr {$row_b + 1.0}] [expr {$rbl_x + 0.31}] [expr {$exit_b + 0.31}]
 via via4 $rbl_x $exit_b
 
-# Join each step pair below the array, the top plate of SF1 (SR1) through
-# TopVia1 to the bottom plate of SF2 (SR2), and drop it over its discharge
-# device. The robust pair is joined lower, to pass under the exit of stepr.
-foreach {net outer inner drop level} [list mf 0 1 3.2 $exit_a mr 4 3 22.7 [expr {$exit_a - 1.0}]] {
+# Join the top plates of each step pair in TopMetal1 and drop the middle
+# node from the outer unit straight onto the pin of its discharge device
+set drop_y [expr {$row1 + 2.0}]
+foreach net {mf mr} outer {0 4} inner {1 3} pin {2.6 22.7} {
     set ox [cap_x $outer]
     set ix [cap_x $inner]
-    rect m6 [expr {$ox - 0.82}] $level [expr {$ox + 0.82}] $row_a
-    top_via $ox $level
-    if {$inner > $outer} {set tab [expr {$ix - 1.3}]} else {set tab [expr {$ix + 1.3}]}
-    set ends [list $ox $tab $drop]
-    rect m5 [expr {[tcl::mathfunc::min {*}$ends] - 0.31}] [expr {$level - 0.31}] \
-        [expr {[tcl::mathfunc::max {*}$ends] + 0.31}] [expr {$level + 0.31}]
-    rect m5 [expr {$tab - 0.3}] $level [expr {$tab + 0.3}] [expr {$row_a - 1.6}]
-    via via4 $drop $level
-    set exits($net) [list $drop $level]
+    rect m6 [expr {min($ox, $ix) - 0.82}] [expr {$row_a - 0.82}] [expr {max($ox, $ix) + 0.82}] [expr {$row_a + 0.82}]
+    rect m6 [expr {$ox - 0.82}] $drop_y [expr {$ox + 0.82}] $row_a
+    rect m6 [expr {min($ox, $pin) - 0.82}] [expr {$drop_y - 0.82}] [expr {max($ox, $pin) + 0.82}] [expr {$drop_y + 0.82}]
+    top_via $pin $drop_y
+    via via4 $pin $drop_y
+    vline m4 $pin $drop_y [expr {$row1 - 0.2}]
 }
 
 # Take the step lines off the outer bottom plates
@@ -447,7 +460,7 @@ set exits(x) [list $x_x $exit_a]
 set exits(b) [list 16.9 $b_y]
 
 # Run the exits down to the sense amplifier's tracks in metal 4
-foreach net {a mf mr x b} {
+foreach net {a x b} {
     lassign $exits($net) px py
     set ty [dict get $tracks $net]
     vline m4 $px $py $ty
