@@ -287,10 +287,12 @@ set width 25.0
 set rails [dict create]
 set links [dict create]
 
-# Place the rails of the array in metal 4
+# Place the rails of the array in metal 4. The shields stand well off rbl,
+# because the bitline's wiring load slows its fall and the ss fast trip
+# must still come inside the window.
 set rbl_x 9.0
-set vdd_x 7.9
-set vss_x 10.1
+set vdd_x 6.4
+set vss_x 10.9
 
 # Draw the lower sense amplifier row, gates below and pins up in metal 4.
 # The channel keeps a at the top, beside the upper row, with b and an empty
@@ -413,10 +415,10 @@ via via4 $a_x $exit_a
 
 # Bridge the bottom plates of rbl along their top edge and take rbl up
 for {set k 0} {$k < 4} {incr k} {
-    rect m5 [expr {[cap_x $k] + 1.6}] [expr {$row_b + 1.0}] [expr {[cap_x [expr {$k + 1}]] - 1.6}] [expr {$row_b + 1.6}]
+    rect m5 [expr {[cap_x $k] + 1.6}] [expr {$row_b + 1.3}] [expr {[cap_x [expr {$k + 1}]] - 1.6}] [expr {$row_b + 1.6}]
 }
 set exit_b [expr {$row_b + 2.6}]
-rect m5 [expr {$rbl_x - 0.31}] [expr {$row_b + 1.0}] [expr {$rbl_x + 0.31}] [expr {$exit_b + 0.31}]
+rect m5 [expr {$rbl_x - 0.31}] [expr {$row_b + 1.3}] [expr {$rbl_x + 0.31}] [expr {$exit_b + 0.31}]
 via via4 $rbl_x $exit_b
 
 # Join the top plates of each step pair in TopMetal1 and drop the middle
