@@ -98,3 +98,11 @@ The row stays in signoff/pending with the second term, which the model now uses.
 ## Trip sigma at ss: false trips, then tail mismatch
 The first clean-clone sign-off of the redesign failed trip_sigma_fast (63.5 mV) and trip_sigma_robust (195 mV) at ss, 1.0 V, -40 C. Eight of the 30 samples printed negative trips: at ss, y leaves mid-rail slowly after the trip step, and the regeneration edge dipped it through half the supply 2 to 3 ns after the clock edge, where the trip bench started looking for y's first fall (saved nodes of sample 1 in a copy of its deck, not kept). The trip and trip-history decks now take y's last fall before the clock falls, and print no trip when y is still high at the end of the search.
 That left 6.4 mV (fast) and 16.5 mV (robust) at ss (`signoff sim trip --corner ss`): sample 28 tripped at 337 mV in robust mode against about 265 mV for the others, with a first stage that barely moved after the step. Its tails, 0.33 um by 0.2 um and 0.66 um by 0.2 um, near weak inversion at ss, vary the stage current by tens of percent. Tails and reference devices of the same ratio at twice the width and twice the length (four times the area) gave 4.5 and 6.8 mV at ss, 282 mV for sample 28, and the phase margin, trip floor, history shift, disturb and access rows stayed met at every corner (`signoff sim` of trip, startup, stability, trip_history, disturb and access at every corner). Start-up at ss went from 15.9 to 13.3 ns. The read energy at tt rose from 4.28 to 4.49 pJ (`signoff sim energy --corner tt`), which is not explained yet; it stays in signoff/pending.
+
+## Drawn column fired without a read at ff
+The first drawn column (signoff/column.toml, DRC clean, LVS match) gave 4 flips in column_disturb at ff, 1.32 V, 125 C, where the schematic gave none. Saved nodes of the extracted run showed the robust trip step on node a at 118 mV against 292 mV on the schematic, so the amplifier sat near its trip and the regeneration device fired it within 4 ns. The extraction put 20.9 fF of wiring on node a, 7.3 fF on the robust pair's middle node and 4.9 fF on the fast pair's. The step charge is divided by the middle node's capacitance (about 1/(1 + Cmid/2Cunit)), and a's wiring loads the step further.
+Three layout attempts followed, each checked with `signoff sim signoff/column.toml column_disturb` and the trip bench of a copy of signoff/santrip.toml with the column's layout key (extracted column, every corner, 1.0 V, no mismatch):
+1. Top plates moved to the high-impedance side of each unit, the devices on a gathered under the array, the array lowered by 2.2 um: a 9.7 fF, mf 3.2 fF, mr 3.3 fF; column_disturb 0 flips at every corner. Trips (fast/robust) tt 141/224, ff 119/190, fs 131/211, sf 151/235 mV; at ss the fast trip was not reached.
+2. Both units of each pair turned with the top plate on the middle node, the middle nodes dropped straight onto their discharge devices, and the rbl shields moved off the bitline: mf 2.4 fF, mr 2.6 fF, rbl 15.8 fF. Trips tt 141/231, ff 120/198, fs 131/218, sf 152/241, ss not reached/264 mV, against 130/221 at ff and 167/263 at ss on the schematic. Node a now couples 2.6 fF to rbl, in parallel with the coupling units, which lowers the ff trips.
+3. At ss, edits of the extracted netlist (not kept) showed that the bitline wiring (16 to 19 fF) halves the trip ramp's slope and the extracted amplifier is slower than the schematic: removing 3.3 fF of rbl wiring brings the fast trip into the ramp at 181 mV, which is above the window. Removing single couplings around b, x and y did not.
+The drawn column stays in the column sign-off, and the macro's benches stay on the schematic column until the amplifier is resized for the drawn parasitics (a larger step charge from the unit array and a faster second stage are the next steps). The extracted trips are in signoff/pending (extracted-column).
