@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the circuits were built (DR-1 to DR-12), a second reading of the plan and the specification found four more cases, and the review of the first cut found DR-13 to DR-28. Each finding is listed with its severity, the fix and the test or run that covers it, with the result seen so far. Results come from the schematic unless said otherwise; no layout has been drawn, so none is extracted. A run named `signoff run` is the whole sign-off of signoff/santrip.toml in CI; `signoff sim BENCH --corner C` is that bench alone, run while working. Where a result belongs to the first cut (the design before the redesign of the sense amplifier and the shared phase block), it says so.
+The plan was reviewed before the circuits were built (DR-1 to DR-12), a second reading of the plan and the specification found four more cases, and the review of the first cut found DR-13 to DR-28. Each finding is listed with its severity, the fix and the test or run that covers it, with the result seen so far. Results come from the schematic unless said otherwise. The column is drawn and signed off extracted in signoff/column.toml; the macro's benches still run on the schematic column (signoff/pending, extracted-column). A run named `signoff run` is the whole sign-off of signoff/santrip.toml in CI; `signoff sim BENCH --corner C` is that bench alone, run while working. Where a result belongs to the first cut (the design before the redesign of the sense amplifier and the shared phase block), it says so.
 
 Findings of the first review
 ----------------------------
@@ -24,7 +24,7 @@ Findings of the first review
      - A fast read of 0 at ss slews X and Y through 2 uA limiters and misses 6 ns.
      - high
      - Stage devices sized for ss, tails mirrored from one reference; the access bench saves X, Y and RBL.
-     - access bench at ss, 1.0 V: 4.41 ns fast and 4.47 ns robust at -40 C (`signoff sim access` at every corner), against 6 ns; every corner in the README. The model's ramp deck times the amplifier alone from the bitline trip to the DOUT driver. The tail currents are not saved.
+     - access bench at ss, 1.0 V: 4.40 ns fast and 4.40 ns robust at -40 C (`signoff run`, clean-clone run of commit bcf4819), against 6 ns; every corner in the README. On the extracted column the fast access at ss, -40 C is 8.60 ns (README, Column layout). The model's ramp deck times the amplifier alone from the bitline trip to the DOUT driver. The tail currents are not saved.
    * - DR-3
      - The falling edge after a read of 0 pushes current through the coupling capacitor and can flip the output before hold closes.
      - high
@@ -68,8 +68,8 @@ Findings of the first review
    * - DR-11
      - A falling neighbour RBL couples into a victim RBL.
      - medium
-     - RBL runs between static tracks in the drawn column.
-     - Needs the drawn column, not built yet (pending, dr11-extraction).
+     - RBL runs in metal 4 between a vdd and a vss shield over the whole array in the drawn column (layout/santrip_column.tcl).
+     - `make coupling` on the extraction of the drawn column: 15.8 fF of wiring on rbl, 40.0% of it to vss and 9.9% to vdd, 16.4% to node a of the amplifier (the coupling units' own net, in parallel with them), every other net under 1.6%. Node a is over 5%, so the item stays in signoff/pending (dr11-extraction).
    * - DR-12
      - d_cosim shows no gate delay in the sequencer.
      - medium
@@ -155,22 +155,22 @@ Findings of the review of the first cut
      - The function result tips with the integrator at fs in robust mode.
      - high
      - The redesign of DR-13; the fast settings keep gear.
-     - At tt, function_fast gave 0 errors with trap, TMAX 1 ns and xtrtol 7 in 15.7 CPU minutes; at fs the same settings stopped with "timestep too small", and gear with TMAX 1 ns stopped the same way at ss and sf (doc/failures.md). Gear with TMAX 0.2 ns and xtrtol 7 then stopped function_robust at sf in the clean-clone run, so CI runs the tight settings again (doc/failures.md). Results of each setting in the README.
+     - At tt, function_fast gave 0 errors with trap, TMAX 1 ns and xtrtol 7 in 15.7 CPU minutes; at fs the same settings stopped with "timestep too small", and gear with TMAX 1 ns stopped the same way at ss and sf (doc/failures.md). Gear with TMAX 0.2 ns and xtrtol 7 then stopped function_robust at sf in a clean-clone run. With the data bank's clock-gate delay moved from Icarus into XSPICE, all ten function runs passed with that setting (0 errors), and CI runs it (doc/failures.md). Results of each setting in the README.
    * - DR-21
      - The whole sign-off took 589 CPU minutes.
      - high
      - Shared phase block, digital pins into d_cosim, faster integration in the whole-macro decks.
-     - The clean-clone `.ci/run` with the fast settings took 315 CPU minutes and 46.6 minutes on 8 cores, against 200 CPU minutes; open in signoff/pending (cpu-budget). CI now runs the tight settings, which take longer and have not been timed in a whole run.
+     - The clean-clone `.ci/run` of commit bcf4819 took 295 CPU minutes and 48.6 minutes on 8 cores, with both configurations, against 200 CPU minutes; every function run took 23 to 26 CPU minutes against 20. Open in signoff/pending (cpu-budget), with three attempts on the integration settings in doc/failures.md.
    * - DR-22
      - A fresh machine lacks pytest, pip refuses the system Python, a bench names a fixed kit path, make test starts 10 jobs.
      - medium
      - .ci/run installs the Debian and Python packages (pip with --break-system-packages) and stops with a message for each tool it cannot install; the README's first commands do the same; the row-decoder bench names $PDK_ROOT; make test takes its job count from nproc.
-     - Clean-clone `.ci/run` runs with an empty HOME on this machine installed the packages and ran to the sign-off's verdict (SIGNOFF FAIL on one function run, README).
+     - Clean-clone `.ci/run` runs with an empty HOME on this machine installed the packages and ran to the sign-off's verdicts; the last, on commit bcf4819, ended SIGNOFF PASS for the drawn column and SIGNOFF OPEN for the macro (README).
    * - DR-23
      - The CPU table was not measured.
      - high
      - Digital pins and xtrtol=7 in the access, disturb and model decks, the trip history in its own deck.
-     - Each bench's CPU time from the clean-clone `.ci/run` in the README, as far as the logs give it; the short benches were not summed one by one.
+     - Each bench's CPU time from the clean-clone `.ci/run` of commit bcf4819 in the README, as far as the logs give it; the short benches were not summed one by one (17.6 CPU minutes together with pytest and the build).
    * - DR-24
      - One bias state cannot reach 4 ns at ss with the first cut's stages.
      - high
@@ -190,9 +190,9 @@ Findings of the review of the first cut
      - CI would run at faster settings checked only at tt and ss.
      - medium
      - `make function-methods` runs both function benches at every corner, fs first, with the tight and the fast settings; every whole-macro run prints "method: ..." in its log.
-     - The whole sweep was not run; the runs that were made are in the README.
+     - The target was not run as one sweep. Both function benches ran at every corner with the fast setting (0 errors in all ten, runs by hand on copies of the decks) and function_fast ran with tight at tt and fs; the results are in the README.
    * - DR-28
      - The first cut's step capacitors cannot be drawn.
      - high
      - Every MIM is a 2 um by 2 um unit: five in parallel for the coupling capacitor, one for C2, and the fast and robust steps each a series pair with its middle reset.
-     - LVS of the drawn column and the trip bench on the extracted column need the layout (pending, column-layout).
+     - The drawn column matches its schematic in LVS with the ten units in one array (`signoff run signoff/column.toml`). On the extracted column the trip bench gives 119.6 mV fast and 197.8 mV robust at ff and does not reach the fast trip at ss, because wiring on the pairs' middle nodes divides the step (doc/failures.md); the macro's benches stay on the schematic column (pending, extracted-column).

@@ -25,28 +25,30 @@ Santrip is a 16-word by 16-bit SRAM macro on IHP SG13G2 (sg13_lv devices, one su
 
 ## Results
 
-Every figure below is from the schematic (transistor-level SPICE with estimated wire loads) or from the model, as marked, and names the run that made it. No layout has been drawn yet, so no figure is extracted. `signoff run` means the whole sign-off of signoff/santrip.toml in the last clean-clone `.ci/run` of 2026-12-22, commit 6cc0f49, which ran the whole-macro decks with the fast settings (gear, TMAX 0.2 ns, xtrtol 7) and ended SIGNOFF FAIL because function_robust stopped at sf (below); `signoff sim BENCH` means that bench alone at the corners named, run on 2026-12-22 on the same circuits.
+Every figure below is from the schematic (transistor-level SPICE) or from the model, as marked, and names the run that made it; the drawn column's own figures, extracted, are under Column layout. `signoff run` means the whole sign-off of signoff/santrip.toml in the last clean-clone `.ci/run`, of 2026-12-22 on commit bcf4819, which used the fast integration settings and ended SIGNOFF OPEN (every failure on the pending list) after SIGNOFF PASS for signoff/column.toml; `signoff sim BENCH` means that bench alone at the corners named, run on 2026-12-22 on the same circuits.
+
+The macro's benches run on the schematic column, which carries no wire load on its read and write bitlines since the drawn column replaced the 8 fF estimates; the extraction gives 15.8 fF on the read bitline. Figures that depend on the bitline (the disturb step, the window droop, the trip spread at ss) moved against the previous run for that reason: the disturb step rose from 121 to 135 mV to 160 to 184 mV, and the robust trip spread at ss from 6.80 to 10.63 mV.
 
 | Row | Limit | Result | Source and run |
 |---|---|---|---|
 | function_fast | 0 errors | 0 at all five corners | schematic, `signoff run` |
-| function_robust | 0 errors | 0 at tt, ss, ff and fs; at sf the run stopped at 918 ns with "timestep too small" (no value) | schematic, `signoff run` |
-| access_fast | 6 ns at 1.0 V | 2.70 to 4.39 ns, worst at ss, -40 C | schematic, `signoff run`, every corner at -40 and 125 C |
-| access_robust (stretch) | 9 ns at 1.0 V | 2.72 to 4.41 ns, worst at ss, -40 C | same run |
+| function_robust | 0 errors | 0 at all five corners | schematic, `signoff run` |
+| access_fast | 6 ns at 1.0 V | 2.69 to 4.40 ns, worst at ss, -40 C | schematic, `signoff run`, every corner at -40 and 125 C |
+| access_robust (stretch) | 9 ns at 1.0 V | 2.70 to 4.40 ns, worst at ss, -40 C | same run |
 | rwl_after_release, rwl_after_precharge (own rows) | above 0 ns | 0.91 to 1.55 ns after release, 0.81 to 1.36 ns after precharge | same run |
 | disturb_robust | 0 flips | 0 flips at every corner | schematic, `signoff run` |
-| disturb_step, disturb_judged (own rows) | at least 120 mV, at least 3 reads | 121.2 mV (ff) to 134.9 mV (ss); 3 reads judged at every corner | same run |
-| window_leakage (own row) | at most 10 mV | 34.5 mV (tt) to 71.7 mV (ff), unmet: the figure counts the first stage's kickback (doc/failures.md) | same run |
-| trip_robust_floor (own row) | at least 202 mV at 1.0 V | 213.0 mV (ff) to 253.3 mV (ss) | schematic, `signoff run` |
-| trip_history_shift (own row) | at most 1 mV | 0.003 mV (fs) to 0.28 mV (ff) | schematic, `signoff run`, trip_history deck without mismatch |
-| trip_sigma_fast | 12 mV | 3.28 mV (tt), 4.53 mV (ss) | schematic, `signoff run`, 30 fixed-seed samples at 1.0 V, -40 C |
-| trip_sigma_robust | 12 mV | 3.49 mV (tt), 6.80 mV (ss) | same runs |
-| read_energy | 4 pJ | 4.49 pJ, unmet (sequencer 0.37, sense amplifiers and phase block 3.17, rest 0.94) | schematic, `signoff run` at tt |
+| disturb_step, disturb_judged (own rows) | at least 120 mV, at least 3 reads | 160.1 mV (ff) to 184.4 mV (ss); 3 reads judged at every corner | same run |
+| window_leakage (own row) | at most 10 mV | 51.5 mV (tt) to 116.3 mV (ff), unmet: the figure counts the first stage's kickback (doc/failures.md) | same run |
+| trip_robust_floor (own row) | at least 202 mV at 1.0 V | 221.1 mV (ff) to 263.2 mV (ss) | schematic, `signoff run` |
+| trip_history_shift (own row) | at most 1 mV | 0.006 mV (fs) to 0.36 mV (ff) | schematic, `signoff run`, trip_history deck without mismatch |
+| trip_sigma_fast | 12 mV | 3.67 mV (tt), 4.87 mV (ss) | schematic, `signoff run`, 30 fixed-seed samples at 1.0 V, -40 C |
+| trip_sigma_robust | 12 mV | 3.96 mV (tt), 10.63 mV (ss) | same runs |
+| read_energy | 4 pJ | 4.35 pJ, unmet (sequencer 0.37, sense amplifiers and phase block 3.17, rest 0.80) | schematic, `signoff run` at tt |
 | standby_current | 50 uA | 8.50 uA | schematic, `signoff run` at ff |
-| autozero_phase_margin | 45 deg | 69.6 deg (ss) to 96.2 deg (ff) | schematic, `signoff run` |
-| autozero_startup | 5 ns | 4.12 ns (ff) to 13.3 ns (ss), unmet at four corners | schematic, `signoff run` |
-| model_access | 15% | 5.6% to 17.6%, unmet at sf and tt, -40 C | model against schematic, `signoff run`, every corner at -40 and 125 C |
-| model_error_rate (stretch) | 1e-6 | at most 4.8e-57 (ff, 125 C); below the range of a double, printed as 0, at ss | model, same runs |
+| autozero_phase_margin | 45 deg | 69.6 deg (ss) to 96.3 deg (ff) | schematic, `signoff run` |
+| autozero_startup | 5 ns | 4.12 ns (ff) to 13.36 ns (ss), unmet at four corners | schematic, `signoff run` |
+| model_access | 15% | 7.2% to 15.8%, unmet at sf (15.8%) and tt (15.3%), -40 C | model against schematic, `signoff run`, every corner at -40 and 125 C |
+| model_error_rate (stretch) | 1e-6 | at most 2.7e-57 (ff, 125 C); below the range of a double, printed as 0, at ss, -40 C | model, same runs |
 | sequencer_bench | 0 failures | 0 | RTL in Icarus, `signoff run` |
 | sequencer_reset | 0 unknown | 0 | RTL in Icarus, `signoff run` |
 | sequencer setup and hold slack | 0 ns | 3.56 ns and 0.094 ns | routed sequencer, `signoff run` |
@@ -54,21 +56,55 @@ Every figure below is from the schematic (transistor-level SPICE with estimated 
 | robust_step_on_vss (planted fault) | caught | caught by trip_robust_floor | `signoff run` |
 | mode_on_rising_edge (planted fault) | caught | caught by sequencer_bench | `signoff run` |
 
-The trip point without mismatch, from `make trip-corners` on 2026-12-22 (schematic, each corner at its own temperature):
+The trip point without mismatch, from `make trip-corners` on 2026-12-22 on commit bcf4819 (schematic, each corner at its own temperature):
 
 | Corner | Fast at 1.0 V | Robust at 1.0 V | Fast at 1.32 V | Robust at 1.32 V |
 |---|---|---|---|---|
-| tt, 27 C | 141.8 mV | 241.0 mV | 156.5 mV | 286.9 mV |
-| ss, -40 C | 165.4 mV | 265.5 mV | 168.8 mV | 299.7 mV |
-| ff, 125 C | 124.8 mV | 213.8 mV | 145.9 mV | 259.4 mV |
-| sf, -40 C | 150.1 mV | 249.3 mV | 164.1 mV | 294.9 mV |
-| fs, 125 C | 131.3 mV | 227.2 mV | 148.4 mV | 272.9 mV |
+| tt, 27 C | 144.4 mV | 243.5 mV | 160.1 mV | 290.7 mV |
+| ss, -40 C | 166.5 mV | 263.2 mV | 170.9 mV | 301.8 mV |
+| ff, 125 C | 130.2 mV | 221.1 mV | 151.7 mV | 268.5 mV |
+| sf, -40 C | 152.0 mV | 250.9 mV | 167.0 mV | 297.7 mV |
+| fs, 125 C | 136.2 mV | 232.6 mV | 153.4 mV | 279.4 mV |
 
-At 1.0 V the fast trip lies inside the plan's window of 125 to 170 mV at every corner but ff, where it is 0.25 mV below it, and the robust trip is at least 202 mV everywhere. The fast window is the plan's, not a row of the specification.
+At 1.0 V the fast trip lies inside the plan's window of 125 to 170 mV at every corner and the robust trip is at least 202 mV everywhere. The fast window is the plan's, not a row of the specification.
 
 Other runs of 2026-12-22 that no row gates: the sense amplifier's charge per phase (`make sa-charge`, table in doc/failures.md), and the crossing corners (`make crossings`, doc/crossings.md).
 
 Every row that is not met, and every part not built yet, is listed in signoff/pending, which CI prints. The design failures met so far are in doc/failures.md, and the findings of the design review with the runs that cover them in doc/design_review.rst.
+
+## Column layout
+
+One column (16 bit cells, the read-bitline precharge, and the sense amplifier with its output latch and DOUT driver) is drawn by layout/santrip_column.tcl in Magic from the kit's device generators; `make layout` writes build/layout/santrip_column.gds. The bit cells sit at a 3.1 um pitch with the read bitline in metal 4 between a vdd and a vss shield. The ten 2 um by 2 um MIM units of the amplifier (five coupling units, the two step pairs and the interstage capacitor) form one array beside the first stage, each with its top plate on the high-impedance node, and the two inverter stages are drawn alike.
+
+![Column layout](doc/column_layout.png)
+
+signoff/column.toml signs the drawn column off on its own. The column bench (benches/column_disturb.sp) drives the extracted column and the schematic phase block through kit cells for the clock, enable, mode, read enable, window and wordlines, holds the window open for the whole high phase, and steps the read bitline down early, midway and late in the armed window of three robust reads of ones.
+
+| Check | Result | Run |
+|---|---|---|
+| DRC, kit deck | 0 errors | clean-clone `.ci/run`, commit bcf4819 |
+| LVS | match, 167 devices and 51 ports | same run |
+| Area (santrip_column.area_um2) | 2103 um2 (24.8 by 84.9 um) | same run |
+| column_disturb_robust | 0 flips at every corner | same run, extracted |
+| column_disturb_step (own row) | 131.0 mV (ff) to 152.5 mV (ss), at least 120 | same run, extracted |
+| column_disturb_judged (own row) | 3 at every corner | same run, extracted |
+| rbl_via_missing (planted fault) | caught by lvs | same run |
+
+`make coupling` lists the read bitline's coupling from the extraction: 15.8 fF of wiring, 40.0% of it to vss and 9.9% to vdd, 16.4% to the amplifier's input node a (in parallel with the coupling units), and every other net under 1.6% (DR-11).
+
+The macro's benches still run on the schematic column, which no longer carries the 8 fF wire-load estimates of rbl, wbl and wblb that the drawing replaced; the extraction gives 15.8 fF on rbl. The extracted column changes the figures as follows. The schematic figures are from `signoff run`, the extracted ones from `signoff sim` of each bench on a copy of signoff/santrip.toml with the column's layout key, on 2026-12-22 on the layout of commit bcf4819:
+
+| Figure | Schematic | Extracted |
+|---|---|---|
+| Trip at 1.0 V, fast / robust, ff | 130.2 / 221.1 mV | 119.6 / 197.8 mV |
+| Trip at 1.0 V, fast / robust, ss | 166.5 / 263.2 mV | fast not reached / 264.1 mV |
+| Trip at 1.0 V, fast / robust, tt | 144.4 / 243.5 mV | 141.2 / 230.8 mV |
+| Fast access, ss, 1.0 V, -40 C | 4.40 ns | 8.60 ns |
+| Fast access, tt, 1.0 V, -40 and 125 C | 3.70 and 3.29 ns | no value: a read of 1 does not resolve inside the window |
+| disturb_robust, ff | 0 flips under 160 mV steps | 3 flips under 96 mV steps |
+| Read energy, tt | 4.35 pJ | 7.95 pJ (sense amplifiers and phase block 6.35 pJ) |
+
+These misses keep the extracted column out of the macro's sign-off; the three layout attempts and their figures are in doc/failures.md and the item in signoff/pending (extracted-column).
 
 ## Pins and timing
 
@@ -104,7 +140,7 @@ The main job runs the whole-macro function bench at the typical corner (sequence
 
     make function
 
-At tt it checks 34 reads of 16 bits; with the fast settings it reported `errors = 0` after 15.7 to 18.9 CPU minutes on 2026-12-22 (schematic, `signoff sim function_fast --corner tt`, on a machine running eight such runs).
+At tt it checks 34 reads of 16 bits; with the fast settings it reported `errors = 0` after 25.9 CPU minutes in the clean-clone run of commit bcf4819 (schematic, eight such runs sharing the machine).
 
 The tests and the whole sign-off:
 
@@ -112,9 +148,9 @@ The tests and the whole sign-off:
 
 `make test` runs pytest, then `signoff run` on signoff/column.toml (the drawn column, kind analog) and on signoff/santrip.toml (the macro, kind models), each with one job for each core (`SIGNOFF_JOBS` overrides it). The second runs even when the first fails. The `signoff` command is a tool that the project needs and does not ship; it must be on the PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The whole-macro decks (function, access and the model's access path) take their integration settings from build/method.inc, which `make all` copies from benches/method_fast.inc or benches/method_tight.inc as `METHOD` says. CI uses the default, fast: gear, reltol 1e-3, TMAX 0.2 ns and xtrtol 7. Tight is the same without xtrtol (`make all METHOD=tight`) and takes about 1.5 times the CPU. Fast stopped function_robust at sf with "timestep too small" until the data bank's clock-gate delay moved out of Icarus into XSPICE (Integration settings below). Every run prints the settings it used on a line that starts with `method:`, and `.ci/run` prints the one it builds. `make function-methods` runs both function benches at every corner, fs first, once with each setting, and writes the errors, the reads that differ from the tight run and the CPU time of every run to build/function_methods/methods.md. It takes about eight CPU hours and is not part of CI; it has not been run as one target (the runs below were made one by one).
+The whole-macro decks (function, access and the model's access path) take their integration settings from build/method.inc, which `make all` copies from benches/method_fast.inc or benches/method_tight.inc as `METHOD` says. CI uses the default, fast: gear, reltol 1e-3, TMAX 0.2 ns and xtrtol 7. Tight is the same without xtrtol (`make all METHOD=tight`) and takes about 1.5 times the CPU. Fast stopped function_robust at sf with "timestep too small" until the data bank's clock-gate delay moved out of Icarus into XSPICE (Integration settings below). Every run prints the settings it used on a line that starts with `method:`, and `.ci/run` prints the one it builds. `make function-methods` runs both function benches at every corner, fs first, once with each setting, and writes the errors, the reads that differ from the tight run and the CPU time of every run to build/function_methods/methods.md. It takes about ten CPU hours and is not part of CI; it has not been run as one target (the runs below were made one by one).
 
-Other targets: `make all` builds the sequencer simulation, its gate-level netlist, the bench stimuli and build/method.inc, and `make trip-corners` runs the trip bench without mismatch at every corner at 1.0 and 1.32 V. The sequencer's own checks run alone with `make -f rtl/rtl.mk sequencer-bench`, `sequencer-reset` and `sequencer-flow`.
+Other targets: `make all` builds the sequencer simulation, its gate-level netlist, the bench stimuli, build/method.inc and the column layout, `make coupling` lists the read bitline's coupling from the extracted column, and `make trip-corners` runs the trip bench without mismatch at every corner at 1.0 and 1.32 V. The sequencer's own checks run alone with `make -f rtl/rtl.mk sequencer-bench`, `sequencer-reset` and `sequencer-flow`.
 
 Tools used: ngspice 45 with the kit's OSDI models, Icarus Verilog (d_cosim through ivlng), Magic with the kit's rc file for the column layout, Yosys with read_slang, OpenROAD-flow-scripts for the sequencer, Python 3 with numpy and pytest, and signoff. doc/plots.py, which draws the datasheet plot, also needs matplotlib.
 
@@ -159,14 +195,14 @@ The read data did not change in any run that finished: every run above with 0 er
 
 ## Simulation time
 
-CPU time of each bench in the last clean-clone `.ci/run` (2026-12-22, commit 6cc0f49, 8 cores, empty HOME, fast settings), summed from ngspice's analysis times and the model's own timing lines; the function runs ran eight at once:
+CPU time of each bench in the last clean-clone `.ci/run` (2026-12-22, commit bcf4819, 8 cores, empty HOME, fast settings), summed from ngspice's analysis times and the model's own timing lines; eight function runs ran at once:
 
 | Bench | Runs | CPU minutes in all | Slowest run |
 |---|---|---|---|
-| function_fast | 5 | 117.5 | 24.7 min |
-| function_robust | 5 (one stopped at sf) | 109.4 | 24.2 min |
-| model | 10 | 40.8 | 4.4 min |
-| access | 10 | 12.0 | 1.4 min |
-| energy, standby, trip (30 samples at tt and ss, and one run at each corner), trip_history, disturb, startup, stability, sequencer checks | | not summed separately; the rest of the whole run's CPU time | |
+| function_fast | 5 | 127.0 | 26.2 min |
+| function_robust | 5 | 121.0 | 26.3 min |
+| model | 10 | 21.7 | 2.3 min |
+| access | 10 | 8.3 | 0.9 min |
+| every other bench of both configurations (trip with 30 samples at tt and ss and one run at each corner, trip_history, startup, stability, disturb, energy, standby, the sequencer checks, the column's DRC, LVS, extraction and column_disturb), the planted faults, pytest and the build | | 17.6, the rest of the whole run | |
 
-The whole `.ci/run` took 46.6 minutes of wall time and 315 CPU minutes (user and system time of the run, pytest included), against the 200 that the sign-off must fit, and no function run fits 20 CPU minutes; the budget is open in signoff/pending (cpu-budget). CI now runs the tight settings, whose function runs took 35.8 and 40.8 CPU minutes at fs and tt, so its next run will take longer; it has not been timed. `make test` starts one job for each core (`nproc`).
+The whole `.ci/run` took 48.6 minutes of wall time and 295 CPU minutes (user and system time of the run). The sign-off must fit 200 CPU minutes with no run over 20, and it does not: every function run takes 23 to 26 CPU minutes, and on a 2-core machine the run would take about two and a half hours. The budget stays open in signoff/pending (cpu-budget), with the attempts on the integration settings in doc/failures.md. The model bench halved (40.8 to 21.7 CPU minutes) when its trip and ramp decks got a step limit of 0.1 ns and 50 ps. `make test` starts one job for each core (`nproc`).

@@ -105,4 +105,5 @@ Three layout attempts followed, each checked with `signoff sim signoff/column.to
 1. Top plates moved to the high-impedance side of each unit, the devices on a gathered under the array, the array lowered by 2.2 um: a 9.7 fF, mf 3.2 fF, mr 3.3 fF; column_disturb 0 flips at every corner. Trips (fast/robust) tt 141/224, ff 119/190, fs 131/211, sf 151/235 mV; at ss the fast trip was not reached.
 2. Both units of each pair turned with the top plate on the middle node, the middle nodes dropped straight onto their discharge devices, and the rbl shields moved off the bitline: mf 2.4 fF, mr 2.6 fF, rbl 15.8 fF. Trips tt 141/231, ff 120/198, fs 131/218, sf 152/241, ss not reached/264 mV, against 130/221 at ff and 167/263 at ss on the schematic. Node a now couples 2.6 fF to rbl, in parallel with the coupling units, which lowers the ff trips.
 3. At ss, edits of the extracted netlist (not kept) showed that the bitline wiring (16 to 19 fF) halves the trip ramp's slope and the extracted amplifier is slower than the schematic: removing 3.3 fF of rbl wiring brings the fast trip into the ramp at 181 mV, which is above the window. Removing single couplings around b, x and y did not.
+With the second layout in the macro's critical path (`signoff sim access` at tt and ss and `signoff sim disturb` at ff and ss on a copy of signoff/santrip.toml with the column's layout key, extracted), a read of 1 after a read of 0 never reached DOUT at tt (-40 and 125 C) and at ss, 125 C: after the fast step, x and y stay within 0.2 V of mid-rail until the read window closes. At ss, -40 C fast access took 8.6 ns, and the disturb bench flipped 3 reads at ff with steps of 96 mV.
 The drawn column stays in the column sign-off, and the macro's benches stay on the schematic column until the amplifier is resized for the drawn parasitics (a larger step charge from the unit array and a faster second stage are the next steps). The extracted trips are in signoff/pending (extracted-column).
