@@ -74,7 +74,7 @@ Every row that is not met, and every part not built yet, is listed in signoff/pe
 
 ## Column layout
 
-One column (16 bit cells, the read-bitline precharge, and the sense amplifier with its output latch and DOUT driver) is drawn by layout/santrip_column.tcl in Magic from the kit's device generators; `make layout` writes build/layout/santrip_column.gds. The bit cells sit at a 3.1 um pitch with the read bitline in metal 4 between a vdd and a vss shield. The ten 2 um by 2 um MIM units of the amplifier (five coupling units, the two step pairs and the interstage capacitor) form one array beside the first stage, each with its top plate on the high-impedance node, and the two inverter stages are drawn alike.
+One column (16 bit cells, the read-bitline precharge, and the sense amplifier with its output latch and DOUT driver) is drawn by layout/santrip_column.tcl in Magic from the kit's device generators; `make layout` writes build/layout/santrip_column.gds. The bit cells sit at a 3.1 um pitch with the read bitline in metal 4 between a vdd and a vss shield. The ten 2 um by 2 um MIM units of the amplifier (five coupling units, the two step pairs and the interstage capacitor) form one array beside the first stage, with the top plates on node a for the coupling units, on the middle node for both units of each step pair (whose wiring divides the step) and on b for the interstage unit, and the two inverter stages are drawn alike.
 
 ![Column layout](doc/column_layout.png)
 
@@ -205,4 +205,4 @@ CPU time of each bench in the last clean-clone `.ci/run` (2026-12-22, commit bcf
 | access | 10 | 8.3 | 0.9 min |
 | every other bench of both configurations (trip with 30 samples at tt and ss and one run at each corner, trip_history, startup, stability, disturb, energy, standby, the sequencer checks, the column's DRC, LVS, extraction and column_disturb), the planted faults, pytest and the build | | 17.6, the rest of the whole run | |
 
-The whole `.ci/run` took 48.6 minutes of wall time and 295 CPU minutes (user and system time of the run). The sign-off must fit 200 CPU minutes with no run over 20, and it does not: every function run takes 23 to 26 CPU minutes, and on a 2-core machine the run would take about two and a half hours. The budget stays open in signoff/pending (cpu-budget), with the attempts on the integration settings in doc/failures.md. The model bench halved (40.8 to 21.7 CPU minutes) when its trip and ramp decks got a step limit of 0.1 ns and 50 ps. `make test` starts one job for each core (`nproc`).
+The whole `.ci/run` took 48.6 minutes of wall time and 295 CPU minutes (user and system time of the run). A second clean-clone run, of commit ca7a85d, which changed only documents, printed the same figures and verdicts in 48.6 minutes and 310 CPU minutes. The sign-off must fit 200 CPU minutes with no run over 20, and it does not: every function run takes 23 to 26 CPU minutes, and on a 2-core machine the run would take about two and a half hours. The budget stays open in signoff/pending (cpu-budget), with the attempts on the integration settings in doc/failures.md. The model bench halved (40.8 to 21.7 CPU minutes) when its trip and ramp decks got a step limit of 0.1 ns and 50 ps. `make test` starts one job for each core (`nproc`).
