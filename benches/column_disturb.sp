@@ -16,22 +16,22 @@ Vread read_in 0 pwl(0 0 100n 0 100.1n {vdd})
 Vmode mode_in 0 {vdd}
 
 * kit cells for clock, enable, mode, read enable and window
-XBclk clk clk_in vdd vss sg13g2_buf_2
+XBclk clk clk_in vdd vss sg13g2_buf_2 $ drives the phase block and the clock wire, as the control buffer does
 XBen sa_en en_in vdd vss sg13g2_buf_1
 XBmode mode mode_in vdd vss sg13g2_buf_1
 XBread read read_in vdd vss sg13g2_buf_1
 XArwl rwl_en clk read vdd vss sg13g2_and2_1
 XAwin win_b rwl_go read vdd vss sg13g2_and2_1
-XCWclk clk vss cparasitic c=15f
-XCWwin win_b vss cparasitic c=15f
+XCWclk clk vss cparasitic c=15f $ wire across 16 columns, as in santrip_ctrl
+XCWwin win_b vss cparasitic c=15f $ wire across 16 columns, as in santrip_ctrl
 
 * kit cells for the wordlines
 * Word 1 is the one read, the others and every write wordline are held low.
-XArwl1 rwl1 rwl_go read vdd vss sg13g2_and2_2
-XBidle idle vss vdd vss sg13g2_buf_2
+XArwl1 rwl1 rwl_go read vdd vss sg13g2_and2_2 $ twice the drive for the wordline and its wire
+XBidle idle vss vdd vss sg13g2_buf_2 $ one low driver shared by 31 idle wordlines, which carry no current
 XBwbl wbl vdd vdd vss sg13g2_buf_1
 XBwblb wblb vdd vdd vss sg13g2_buf_1
-XCWrwl1 rwl1 vss cparasitic c=10f
+XCWrwl1 rwl1 vss cparasitic c=10f $ wordline wire, as in the critical path
 
 * phase block and the column
 XPH clk win_b sa_en mode rwl_en pre_n az az_n stepf stepr stepz reg open open_n park park_n vbn vbp rwl_go vddsa vss santrip_phase
@@ -64,7 +64,7 @@ XCWD dout vss cparasitic c=5f
 * disturbance source
 * It stays flat until the first read has shown the armed window.
 Vdist dist 0 pwl(0 0 1n 0)
-XCD dist xcol.rbl cparasitic c=5.6f
+XCD dist xcol.rbl cparasitic c=5.6f $ 131 to 153 mV on the drawn bitline over the corners
 
 .option method=gear reltol=1e-3 klu
 .param t_end=191n

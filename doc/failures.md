@@ -107,3 +107,6 @@ Three layout attempts followed, each checked with `signoff sim signoff/column.to
 3. At ss, edits of the extracted netlist (not kept) showed that the bitline wiring (16 to 19 fF) halves the trip ramp's slope and the extracted amplifier is slower than the schematic: removing 3.3 fF of rbl wiring brings the fast trip into the ramp at 181 mV, which is above the window. Removing single couplings around b, x and y did not.
 With the second layout in the macro's critical path (`signoff sim access` at tt and ss and `signoff sim disturb` at ff and ss on a copy of signoff/santrip.toml with the column's layout key, extracted), a read of 1 after a read of 0 never reached DOUT at tt (-40 and 125 C) and at ss, 125 C: after the fast step, x and y stay within 0.2 V of mid-rail until the read window closes. At ss, -40 C fast access took 8.6 ns, and the disturb bench flipped 3 reads at ff with steps of 96 mV.
 The drawn column stays in the column sign-off, and the macro's benches stay on the schematic column until the amplifier is resized for the drawn parasitics (a larger step charge from the unit array and a faster second stage are the next steps). The extracted trips are in signoff/pending (extracted-column).
+
+## Column bench step too small on the drawn bitline
+The column bench's coupling capacitor was first sized on the schematic column (4 fF, 119 to 135 mV). On the extracted column it gave 94.8 mV at tt and 91.5 mV at ff, because the drawn bitline carries 16 to 18 fF of wiring that the schematic no longer had, so column_disturb_step failed. The capacitor is now 5.6 fF, which gives 131.0 mV (ff) to 152.5 mV (ss) on the drawn bitline in the clean-clone run of commit bcf4819.
