@@ -102,7 +102,7 @@ Cases of the second reading
    * - 4
      - A read window up to a third of the leakage time allows several times the 10 mV leakage term.
      - medium
-     - The disturb bench stores zeros in the 15 other words and reads ones; window_leakage bounds the bitline's droop from its level after the trip step to the window close at 10 mV. It reads 55.8 mV at fs and 31.0 mV at ss, most of it the first stage's kickback rather than leakage (doc/failures.md); unmet, in signoff/pending.
+     - The disturb bench stores zeros in the 15 other words and reads ones; window_leakage bounds the bitline's droop from its level after the trip step to the window close at 10 mV. It reads 51.5 mV (tt) to 116.3 mV (ff) in the clean-clone run of commit bcf4819 (schematic). Taken apart at ff, the cells leak about 1 mV, the precharge device conducts about 30 mV back into vdd once the trip step lifts the bitline above vdd, and the first stage's kickback takes about 75 mV. Three attempts (precharge held through the step, one and two cascodes) gave at best 82.4 mV at ff (doc/failures.md); unmet, in signoff/pending.
 
 Findings of the review of the first cut
 ---------------------------------------

@@ -38,7 +38,7 @@ The macro's benches run on the schematic column, which carries no wire load on i
 | rwl_after_release, rwl_after_precharge (own rows) | above 0 ns | 0.91 to 1.55 ns after release, 0.81 to 1.36 ns after precharge | same run |
 | disturb_robust | 0 flips | 0 flips at every corner | schematic, `signoff run` |
 | disturb_step, disturb_judged (own rows) | at least 120 mV, at least 3 reads | 160.1 mV (ff) to 184.4 mV (ss); 3 reads judged at every corner | same run |
-| window_leakage (own row) | at most 10 mV | 51.5 mV (tt) to 116.3 mV (ff), unmet: the figure counts the first stage's kickback (doc/failures.md) | same run |
+| window_leakage (own row) | at most 10 mV | 51.5 mV (tt) to 116.3 mV (ff), unmet: the figure counts the first stage's kickback and the precharge device's backflow, three attempts in doc/failures.md | same run |
 | trip_robust_floor (own row) | at least 202 mV at 1.0 V | 221.1 mV (ff) to 263.2 mV (ss) | schematic, `signoff run` |
 | trip_history_shift (own row) | at most 1 mV | 0.006 mV (fs) to 0.36 mV (ff) | schematic, `signoff run`, trip_history deck without mismatch |
 | trip_sigma_fast | 12 mV | 3.67 mV (tt), 4.87 mV (ss) | schematic, `signoff run`, 30 fixed-seed samples at 1.0 V, -40 C |

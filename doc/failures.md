@@ -79,6 +79,14 @@ The row stays in signoff/pending with these figures. A reference whose current r
 With its reference taken after the trip step, the window_leakage row reads 55.8 mV at fs, 125 C and 31.0 mV at ss, -40 C (disturb bench, `signoff sim` at each corner, schematic), against 10 mV. At ss, -40 C the cells leak almost nothing, so most of the droop is not leakage. Saved nodes of the fs run (a copy of the signoff deck with more nodes saved, run outside the sign-off and not kept) show node a falling from 0.878 V to 0.784 V while x, the first stage's output, slews from 0.55 V to 0.07 V in a read of ones; the bitline follows a through the coupling capacitor. The swing of x reaches a through the gate-drain capacitance of M1 and M2. A DC run of one bit cell and of the precharge device at fs, 125 C with the bitline at 1.15 V (outside the sign-off, not kept) gave 1.4 nA per cell holding 0 and 17 nA through the precharge device, about 40 nA for the column, which is under 1 mV per ns on the bitline.
 At ff, 1.32 V, 125 C the row reads 71.7 mV and at tt 32.6 mV (`signoff sim disturb` at tt, ss, ff and sf). The kickback moves a and the bitline together, and node a keeps its charge, so it should reverse when x comes back to its trip and leave the trip point where it was; the trip bench measures the trip with the same kickback present. No run has separated the two yet. The row still counts it, and stays unmet in signoff/pending until the bench separates the two (for example by the droop with the worst data less the droop with no leaking cell, at the same corner) or the first stage is neutralised. Nothing has been changed for it yet.
 
+## Window droop: the parts and three attempts
+The droop was taken apart at ff, 1.32 V, 125 C on copies of the disturb deck of the clean-clone run of commit 275fe35 (schematic, more nodes saved, each run by hand and not kept, the droop computed with `santrip.disturb.leakage_droop` over the quiet read). The deck gives 115.9 mV, as in the sign-off. With every cell holding 1, so that no cell leaks, it gives 114.6 mV, so the cells leak about 1 mV. With the precharge device's gate driven 30% above vdd it gives 85.4 mV: the trip step lifts the floating bitline up to 250 mV above vdd, and the precharge device then conducts backwards into vdd, about 30 mV by the window close. Without the regeneration switch it gives 114.1 mV, so regeneration plays no part. With the precharge gate driven high and the accessed row's RWL tied low it gives 77.5 mV, so the accessed cell's read-stack node and the wordline's coupling take about 8 mV, which the trip floors budget as charge sharing. The rest, about 75 mV, follows x while it slews (the first stage's kickback).
+Three attempts were made on the circuit:
+1. Precharge held until the trip steps have landed, and RWL held for the end of precharge (santrip_phase, `signoff sim disturb` at ff, tt and ss on a copy): 103.2 mV at ff, 65.9 mV at tt and 54.0 mV at ss, against 116.3, 51.5 and 31.0 mV, so it is worse where the cells do not leak, and it moved the armed window so that the step measurement failed. Not kept.
+2. An NMOS cascode (2 um, gate at vdd) between the first stage's NMOS and x (ff, by hand as above): 98.6 mV.
+3. NMOS and PMOS cascodes on both sides of the first stage (ff, by hand): 82.4 mV. At 1.0 V and ss the stack leaves the tail no headroom, so it was not taken further.
+The kickback alone is about seven times the 10 mV share, and the two cascodes removed less than half of it, so the row stays out of reach with this first stage. It stays in signoff/pending at 51.5 to 116.3 mV (clean-clone run of commit bcf4819, schematic).
+
 ## Faster integration failed the function bench at ss, sf and fs
 The fast settings first used trap with TMAX 1 ns and xtrtol 7. At tt, function_fast gave 0 errors in 15.7 CPU minutes against 40.8 with the tight settings (gear, TMAX 0.2 ns), but at fs it stopped at 876 ns with "timestep too small" on the inner node of a kit buffer at a sequencer output. With gear, TMAX 1 ns and xtrtol 7 it passed at fs (0 errors, 18.9 CPU minutes against 35.8 tight, every read word equal), at ff and in robust mode at fs, but stopped the same way at ss (639 ns, a kit buffer) and sf (1296 ns, the row decoder's replica). Gear with TMAX 1 ns and no xtrtol stopped at ss too (796 ns), so the long step, not xtrtol, is the cause. Gear with TMAX 0.5 ns and xtrtol 7 passed at ss and sf with 0 errors in 24.7 and 25.4 CPU minutes, but after the tails grew (trip sigma entry below) it stopped at sf in the clean-clone sign-off, at 556 ns, on the same kit buffer. Gear with TMAX 0.2 ns, as the tight setting, with xtrtol 7 added, then passed nine of the ten function runs of the next clean-clone sign-off in 21.9 to 24.7 CPU minutes each, but stopped function_robust at sf at 918 ns on the same kit buffer. Every failure is on a kit buffer's inner node at a sequencer output or on the decode replica, and only with xtrtol 7 or TMAX above 0.2 ns; the tight setting has not failed in any run. CI therefore ran the tight setting again for one landing. Each run was `signoff sim function_fast` (or function_robust) on a copy of the project with METHOD=fast, with up to eight runs sharing the machine, so the CPU times are those of a loaded machine. Not every corner and mode has been run with the final fast setting outside CI (DR-27).
 
