@@ -7,110 +7,36 @@ Santrip model block run, cell read current and bitline leakage
 vdd vdd 0 {vdd}
 vss vss 0 0
 
+* Each bitline is a whole column's, held by a source on its inner node,
+* because the extracted column has no bit cell subcircuit to place alone.
+* The precharge is off, the amplifier parked and its tails off.
+* column pins: wwl0-15, rwl0-15, wbl, wblb, pre_n, az, az_n, stepf, stepr,
+* stepz, reg, open, open_n, park, park_n, vbn, vbp, dout, vdd, vddsa, vss
+
 * word 0 reads 0 past 15 cells holding 1, bitline held at each trip level
-vread rbl_read 0 pwl(0 {vdd} 1n {vdd} 1.1n {rbl_fast} 2n {rbl_fast} 2.1n {rbl_robust})
-xread0 vss vdd vdd vdd rbl_read vdd vss santrip_bitcell
-xread1 vss vss vdd vdd rbl_read vdd vss santrip_bitcell
-xread2 vss vss vdd vdd rbl_read vdd vss santrip_bitcell
-xread3 vss vss vdd vdd rbl_read vdd vss santrip_bitcell
-xread4 vss vss vdd vdd rbl_read vdd vss santrip_bitcell
-xread5 vss vss vdd vdd rbl_read vdd vss santrip_bitcell
-xread6 vss vss vdd vdd rbl_read vdd vss santrip_bitcell
-xread7 vss vss vdd vdd rbl_read vdd vss santrip_bitcell
-xread8 vss vss vdd vdd rbl_read vdd vss santrip_bitcell
-xread9 vss vss vdd vdd rbl_read vdd vss santrip_bitcell
-xread10 vss vss vdd vdd rbl_read vdd vss santrip_bitcell
-xread11 vss vss vdd vdd rbl_read vdd vss santrip_bitcell
-xread12 vss vss vdd vdd rbl_read vdd vss santrip_bitcell
-xread13 vss vss vdd vdd rbl_read vdd vss santrip_bitcell
-xread14 vss vss vdd vdd rbl_read vdd vss santrip_bitcell
-xread15 vss vss vdd vdd rbl_read vdd vss santrip_bitcell
-xpreread vdd rbl_read vdd santrip_precharge
-.ic v(xread0.q)=0 v(xread0.qb)={vdd} v(xread1.q)={vdd} v(xread1.qb)=0 v(xread2.q)={vdd} v(xread2.qb)=0 v(xread3.q)={vdd} v(xread3.qb)=0 v(xread4.q)={vdd} v(xread4.qb)=0 v(xread5.q)={vdd} v(xread5.qb)=0 v(xread6.q)={vdd} v(xread6.qb)=0 v(xread7.q)={vdd} v(xread7.qb)=0 v(xread8.q)={vdd} v(xread8.qb)=0 v(xread9.q)={vdd} v(xread9.qb)=0 v(xread10.q)={vdd} v(xread10.qb)=0 v(xread11.q)={vdd} v(xread11.qb)=0 v(xread12.q)={vdd} v(xread12.qb)=0 v(xread13.q)={vdd} v(xread13.qb)=0 v(xread14.q)={vdd} v(xread14.qb)=0 v(xread15.q)={vdd} v(xread15.qb)=0
+vread xread.rbl 0 pwl(0 {vdd} 1n {vdd} 1.1n {rbl_fast} 4n {rbl_fast} 4.1n {rbl_robust})
+xread vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vdd vdd vss vdd vss vss vdd vss vss vdd vdd vss vss vdd dout_read vdd vdd vss santrip_column
+.ic v(xread.xb0.q)=0 v(xread.xb0.qb)={vdd} v(xread.xb1.q)={vdd} v(xread.xb1.qb)=0 v(xread.xb2.q)={vdd} v(xread.xb2.qb)=0 v(xread.xb3.q)={vdd} v(xread.xb3.qb)=0 v(xread.xb4.q)={vdd} v(xread.xb4.qb)=0 v(xread.xb5.q)={vdd} v(xread.xb5.qb)=0 v(xread.xb6.q)={vdd} v(xread.xb6.qb)=0 v(xread.xb7.q)={vdd} v(xread.xb7.qb)=0 v(xread.xb8.q)={vdd} v(xread.xb8.qb)=0 v(xread.xb9.q)={vdd} v(xread.xb9.qb)=0 v(xread.xb10.q)={vdd} v(xread.xb10.qb)=0 v(xread.xb11.q)={vdd} v(xread.xb11.qb)=0 v(xread.xb12.q)={vdd} v(xread.xb12.qb)=0 v(xread.xb13.q)={vdd} v(xread.xb13.qb)=0 v(xread.xb14.q)={vdd} v(xread.xb14.qb)=0 v(xread.xb15.q)={vdd} v(xread.xb15.qb)=0
 
 * word 0 reads 1 past 15 cells holding 0, the worst leakage, bitline at the precharge level
-vleak rbl_leak 0 {vdd}
-xleak0 vss vdd vdd vdd rbl_leak vdd vss santrip_bitcell
-xleak1 vss vss vdd vdd rbl_leak vdd vss santrip_bitcell
-xleak2 vss vss vdd vdd rbl_leak vdd vss santrip_bitcell
-xleak3 vss vss vdd vdd rbl_leak vdd vss santrip_bitcell
-xleak4 vss vss vdd vdd rbl_leak vdd vss santrip_bitcell
-xleak5 vss vss vdd vdd rbl_leak vdd vss santrip_bitcell
-xleak6 vss vss vdd vdd rbl_leak vdd vss santrip_bitcell
-xleak7 vss vss vdd vdd rbl_leak vdd vss santrip_bitcell
-xleak8 vss vss vdd vdd rbl_leak vdd vss santrip_bitcell
-xleak9 vss vss vdd vdd rbl_leak vdd vss santrip_bitcell
-xleak10 vss vss vdd vdd rbl_leak vdd vss santrip_bitcell
-xleak11 vss vss vdd vdd rbl_leak vdd vss santrip_bitcell
-xleak12 vss vss vdd vdd rbl_leak vdd vss santrip_bitcell
-xleak13 vss vss vdd vdd rbl_leak vdd vss santrip_bitcell
-xleak14 vss vss vdd vdd rbl_leak vdd vss santrip_bitcell
-xleak15 vss vss vdd vdd rbl_leak vdd vss santrip_bitcell
-xpreleak vdd rbl_leak vdd santrip_precharge
-.ic v(xleak0.q)={vdd} v(xleak0.qb)=0 v(xleak1.q)=0 v(xleak1.qb)={vdd} v(xleak2.q)=0 v(xleak2.qb)={vdd} v(xleak3.q)=0 v(xleak3.qb)={vdd} v(xleak4.q)=0 v(xleak4.qb)={vdd} v(xleak5.q)=0 v(xleak5.qb)={vdd} v(xleak6.q)=0 v(xleak6.qb)={vdd} v(xleak7.q)=0 v(xleak7.qb)={vdd} v(xleak8.q)=0 v(xleak8.qb)={vdd} v(xleak9.q)=0 v(xleak9.qb)={vdd} v(xleak10.q)=0 v(xleak10.qb)={vdd} v(xleak11.q)=0 v(xleak11.qb)={vdd} v(xleak12.q)=0 v(xleak12.qb)={vdd} v(xleak13.q)=0 v(xleak13.qb)={vdd} v(xleak14.q)=0 v(xleak14.qb)={vdd} v(xleak15.q)=0 v(xleak15.qb)={vdd}
+vleak xleak.rbl 0 {vdd}
+xleak vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vdd vdd vss vdd vss vss vdd vss vss vdd vdd vss vss vdd dout_leak vdd vdd vss santrip_column
+.ic v(xleak.xb0.q)={vdd} v(xleak.xb0.qb)=0 v(xleak.xb1.q)=0 v(xleak.xb1.qb)={vdd} v(xleak.xb2.q)=0 v(xleak.xb2.qb)={vdd} v(xleak.xb3.q)=0 v(xleak.xb3.qb)={vdd} v(xleak.xb4.q)=0 v(xleak.xb4.qb)={vdd} v(xleak.xb5.q)=0 v(xleak.xb5.qb)={vdd} v(xleak.xb6.q)=0 v(xleak.xb6.qb)={vdd} v(xleak.xb7.q)=0 v(xleak.xb7.qb)={vdd} v(xleak.xb8.q)=0 v(xleak.xb8.qb)={vdd} v(xleak.xb9.q)=0 v(xleak.xb9.qb)={vdd} v(xleak.xb10.q)=0 v(xleak.xb10.qb)={vdd} v(xleak.xb11.q)=0 v(xleak.xb11.qb)={vdd} v(xleak.xb12.q)=0 v(xleak.xb12.qb)={vdd} v(xleak.xb13.q)=0 v(xleak.xb13.qb)={vdd} v(xleak.xb14.q)=0 v(xleak.xb14.qb)={vdd} v(xleak.xb15.q)=0 v(xleak.xb15.qb)={vdd}
 
 * word 0 reads 1 with its read-stack node left at 0 V by an earlier read of 0,
 * beside the same read with nothing to share, bitlines at the precharge level
-vshare rbl_share 0 {vdd}
-vref rbl_ref 0 {vdd}
+vshare xshare.rbl 0 {vdd}
+vref xref.rbl 0 {vdd}
 vrwl rwl_share 0 pwl(0 0 1n 0 1.05n {vdd})
-xshare0 vss rwl_share vdd vdd rbl_share vdd vss santrip_bitcell
-xshare1 vss vss vdd vdd rbl_share vdd vss santrip_bitcell
-xshare2 vss vss vdd vdd rbl_share vdd vss santrip_bitcell
-xshare3 vss vss vdd vdd rbl_share vdd vss santrip_bitcell
-xshare4 vss vss vdd vdd rbl_share vdd vss santrip_bitcell
-xshare5 vss vss vdd vdd rbl_share vdd vss santrip_bitcell
-xshare6 vss vss vdd vdd rbl_share vdd vss santrip_bitcell
-xshare7 vss vss vdd vdd rbl_share vdd vss santrip_bitcell
-xshare8 vss vss vdd vdd rbl_share vdd vss santrip_bitcell
-xshare9 vss vss vdd vdd rbl_share vdd vss santrip_bitcell
-xshare10 vss vss vdd vdd rbl_share vdd vss santrip_bitcell
-xshare11 vss vss vdd vdd rbl_share vdd vss santrip_bitcell
-xshare12 vss vss vdd vdd rbl_share vdd vss santrip_bitcell
-xshare13 vss vss vdd vdd rbl_share vdd vss santrip_bitcell
-xshare14 vss vss vdd vdd rbl_share vdd vss santrip_bitcell
-xshare15 vss vss vdd vdd rbl_share vdd vss santrip_bitcell
-xpreshare vdd rbl_share vdd santrip_precharge
-.ic v(xshare0.q)={vdd} v(xshare0.qb)=0 v(xshare0.rmid)=0 v(xshare1.q)=0 v(xshare1.qb)={vdd} v(xshare2.q)=0 v(xshare2.qb)={vdd} v(xshare3.q)=0 v(xshare3.qb)={vdd} v(xshare4.q)=0 v(xshare4.qb)={vdd} v(xshare5.q)=0 v(xshare5.qb)={vdd} v(xshare6.q)=0 v(xshare6.qb)={vdd} v(xshare7.q)=0 v(xshare7.qb)={vdd} v(xshare8.q)=0 v(xshare8.qb)={vdd} v(xshare9.q)=0 v(xshare9.qb)={vdd} v(xshare10.q)=0 v(xshare10.qb)={vdd} v(xshare11.q)=0 v(xshare11.qb)={vdd} v(xshare12.q)=0 v(xshare12.qb)={vdd} v(xshare13.q)=0 v(xshare13.qb)={vdd} v(xshare14.q)=0 v(xshare14.qb)={vdd} v(xshare15.q)=0 v(xshare15.qb)={vdd}
-xref0 vss rwl_share vdd vdd rbl_ref vdd vss santrip_bitcell
-xref1 vss vss vdd vdd rbl_ref vdd vss santrip_bitcell
-xref2 vss vss vdd vdd rbl_ref vdd vss santrip_bitcell
-xref3 vss vss vdd vdd rbl_ref vdd vss santrip_bitcell
-xref4 vss vss vdd vdd rbl_ref vdd vss santrip_bitcell
-xref5 vss vss vdd vdd rbl_ref vdd vss santrip_bitcell
-xref6 vss vss vdd vdd rbl_ref vdd vss santrip_bitcell
-xref7 vss vss vdd vdd rbl_ref vdd vss santrip_bitcell
-xref8 vss vss vdd vdd rbl_ref vdd vss santrip_bitcell
-xref9 vss vss vdd vdd rbl_ref vdd vss santrip_bitcell
-xref10 vss vss vdd vdd rbl_ref vdd vss santrip_bitcell
-xref11 vss vss vdd vdd rbl_ref vdd vss santrip_bitcell
-xref12 vss vss vdd vdd rbl_ref vdd vss santrip_bitcell
-xref13 vss vss vdd vdd rbl_ref vdd vss santrip_bitcell
-xref14 vss vss vdd vdd rbl_ref vdd vss santrip_bitcell
-xref15 vss vss vdd vdd rbl_ref vdd vss santrip_bitcell
-xpreref vdd rbl_ref vdd santrip_precharge
-.ic v(xref0.q)={vdd} v(xref0.qb)=0 v(xref0.rmid)={vdd} v(xref1.q)=0 v(xref1.qb)={vdd} v(xref2.q)=0 v(xref2.qb)={vdd} v(xref3.q)=0 v(xref3.qb)={vdd} v(xref4.q)=0 v(xref4.qb)={vdd} v(xref5.q)=0 v(xref5.qb)={vdd} v(xref6.q)=0 v(xref6.qb)={vdd} v(xref7.q)=0 v(xref7.qb)={vdd} v(xref8.q)=0 v(xref8.qb)={vdd} v(xref9.q)=0 v(xref9.qb)={vdd} v(xref10.q)=0 v(xref10.qb)={vdd} v(xref11.q)=0 v(xref11.qb)={vdd} v(xref12.q)=0 v(xref12.qb)={vdd} v(xref13.q)=0 v(xref13.qb)={vdd} v(xref14.q)=0 v(xref14.qb)={vdd} v(xref15.q)=0 v(xref15.qb)={vdd}
+xshare vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss rwl_share vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vdd vdd vss vdd vss vss vdd vss vss vdd vdd vss vss vdd dout_share vdd vdd vss santrip_column
+.ic v(xshare.xb0.q)={vdd} v(xshare.xb0.qb)=0 v(xshare.xb0.rmid)=0 v(xshare.xb1.q)=0 v(xshare.xb1.qb)={vdd} v(xshare.xb2.q)=0 v(xshare.xb2.qb)={vdd} v(xshare.xb3.q)=0 v(xshare.xb3.qb)={vdd} v(xshare.xb4.q)=0 v(xshare.xb4.qb)={vdd} v(xshare.xb5.q)=0 v(xshare.xb5.qb)={vdd} v(xshare.xb6.q)=0 v(xshare.xb6.qb)={vdd} v(xshare.xb7.q)=0 v(xshare.xb7.qb)={vdd} v(xshare.xb8.q)=0 v(xshare.xb8.qb)={vdd} v(xshare.xb9.q)=0 v(xshare.xb9.qb)={vdd} v(xshare.xb10.q)=0 v(xshare.xb10.qb)={vdd} v(xshare.xb11.q)=0 v(xshare.xb11.qb)={vdd} v(xshare.xb12.q)=0 v(xshare.xb12.qb)={vdd} v(xshare.xb13.q)=0 v(xshare.xb13.qb)={vdd} v(xshare.xb14.q)=0 v(xshare.xb14.qb)={vdd} v(xshare.xb15.q)=0 v(xshare.xb15.qb)={vdd}
+xref vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss rwl_share vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vdd vdd vss vdd vss vss vdd vss vss vdd vdd vss vss vdd dout_ref vdd vdd vss santrip_column
+.ic v(xref.xb0.q)={vdd} v(xref.xb0.qb)=0 v(xref.xb0.rmid)={vdd} v(xref.xb1.q)=0 v(xref.xb1.qb)={vdd} v(xref.xb2.q)=0 v(xref.xb2.qb)={vdd} v(xref.xb3.q)=0 v(xref.xb3.qb)={vdd} v(xref.xb4.q)=0 v(xref.xb4.qb)={vdd} v(xref.xb5.q)=0 v(xref.xb5.qb)={vdd} v(xref.xb6.q)=0 v(xref.xb6.qb)={vdd} v(xref.xb7.q)=0 v(xref.xb7.qb)={vdd} v(xref.xb8.q)=0 v(xref.xb8.qb)={vdd} v(xref.xb9.q)=0 v(xref.xb9.qb)={vdd} v(xref.xb10.q)=0 v(xref.xb10.qb)={vdd} v(xref.xb11.q)=0 v(xref.xb11.qb)={vdd} v(xref.xb12.q)=0 v(xref.xb12.qb)={vdd} v(xref.xb13.q)=0 v(xref.xb13.qb)={vdd} v(xref.xb14.q)=0 v(xref.xb14.qb)={vdd} v(xref.xb15.q)=0 v(xref.xb15.qb)={vdd}
 
 * the trip run's column, 16 cells holding 0 and no wordline, bitline amid each slope window
-vtrip rbl_trip 0 pwl(0 {vdd} 1n {vdd} 1.1n {slope_fast} 2n {slope_fast} 2.1n {slope_robust})
-xtrip0 vss vss vdd vdd rbl_trip vdd vss santrip_bitcell
-xtrip1 vss vss vdd vdd rbl_trip vdd vss santrip_bitcell
-xtrip2 vss vss vdd vdd rbl_trip vdd vss santrip_bitcell
-xtrip3 vss vss vdd vdd rbl_trip vdd vss santrip_bitcell
-xtrip4 vss vss vdd vdd rbl_trip vdd vss santrip_bitcell
-xtrip5 vss vss vdd vdd rbl_trip vdd vss santrip_bitcell
-xtrip6 vss vss vdd vdd rbl_trip vdd vss santrip_bitcell
-xtrip7 vss vss vdd vdd rbl_trip vdd vss santrip_bitcell
-xtrip8 vss vss vdd vdd rbl_trip vdd vss santrip_bitcell
-xtrip9 vss vss vdd vdd rbl_trip vdd vss santrip_bitcell
-xtrip10 vss vss vdd vdd rbl_trip vdd vss santrip_bitcell
-xtrip11 vss vss vdd vdd rbl_trip vdd vss santrip_bitcell
-xtrip12 vss vss vdd vdd rbl_trip vdd vss santrip_bitcell
-xtrip13 vss vss vdd vdd rbl_trip vdd vss santrip_bitcell
-xtrip14 vss vss vdd vdd rbl_trip vdd vss santrip_bitcell
-xtrip15 vss vss vdd vdd rbl_trip vdd vss santrip_bitcell
-xpretrip vdd rbl_trip vdd santrip_precharge
-.ic v(xtrip0.q)=0 v(xtrip0.qb)={vdd} v(xtrip1.q)=0 v(xtrip1.qb)={vdd} v(xtrip2.q)=0 v(xtrip2.qb)={vdd} v(xtrip3.q)=0 v(xtrip3.qb)={vdd} v(xtrip4.q)=0 v(xtrip4.qb)={vdd} v(xtrip5.q)=0 v(xtrip5.qb)={vdd} v(xtrip6.q)=0 v(xtrip6.qb)={vdd} v(xtrip7.q)=0 v(xtrip7.qb)={vdd} v(xtrip8.q)=0 v(xtrip8.qb)={vdd} v(xtrip9.q)=0 v(xtrip9.qb)={vdd} v(xtrip10.q)=0 v(xtrip10.qb)={vdd} v(xtrip11.q)=0 v(xtrip11.qb)={vdd} v(xtrip12.q)=0 v(xtrip12.qb)={vdd} v(xtrip13.q)=0 v(xtrip13.qb)={vdd} v(xtrip14.q)=0 v(xtrip14.qb)={vdd} v(xtrip15.q)=0 v(xtrip15.qb)={vdd}
+vtrip xtrip.rbl 0 pwl(0 {vdd} 1n {vdd} 1.1n {slope_fast} 4n {slope_fast} 4.1n {slope_robust})
+xtrip vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vdd vdd vdd vss vdd vss vss vdd vss vss vdd vdd vss vss vdd dout_trip vdd vdd vss santrip_column
+.ic v(xtrip.xb0.q)=0 v(xtrip.xb0.qb)={vdd} v(xtrip.xb1.q)=0 v(xtrip.xb1.qb)={vdd} v(xtrip.xb2.q)=0 v(xtrip.xb2.qb)={vdd} v(xtrip.xb3.q)=0 v(xtrip.xb3.qb)={vdd} v(xtrip.xb4.q)=0 v(xtrip.xb4.qb)={vdd} v(xtrip.xb5.q)=0 v(xtrip.xb5.qb)={vdd} v(xtrip.xb6.q)=0 v(xtrip.xb6.qb)={vdd} v(xtrip.xb7.q)=0 v(xtrip.xb7.qb)={vdd} v(xtrip.xb8.q)=0 v(xtrip.xb8.qb)={vdd} v(xtrip.xb9.q)=0 v(xtrip.xb9.qb)={vdd} v(xtrip.xb10.q)=0 v(xtrip.xb10.qb)={vdd} v(xtrip.xb11.q)=0 v(xtrip.xb11.qb)={vdd} v(xtrip.xb12.q)=0 v(xtrip.xb12.qb)={vdd} v(xtrip.xb13.q)=0 v(xtrip.xb13.qb)={vdd} v(xtrip.xb14.q)=0 v(xtrip.xb14.qb)={vdd} v(xtrip.xb15.q)=0 v(xtrip.xb15.qb)={vdd}
 
 .option method=gear reltol=1e-4
 .tran 10p {t_end}

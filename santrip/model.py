@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import waves
+from . import netlist, waves
 from .access import access_times
 from .function import NS, FunctionError, load_expected
 
@@ -34,9 +34,12 @@ SLOPE_POINTS = (0.2, 0.8)
 RAMP_CYCLES = (1, 3)
 # Reads of 1 of the ramp run that follow a read of 0, fast and robust
 ONE_CYCLES = (2, 4)
-# Instants of the current deck, whose sources step at 1 ns and 2 ns
+# Instants of the current deck, whose sources step at 1 ns and 4 ns. Each
+# level is read 2.8 ns after its step, because the parked amplifier input
+# settles through the coupling units and still moved the bitline current
+# by 12 nA 0.8 ns after a step at tt, -40 C.
 LEAK_AT = 0.9 * NS
-READ_AT = {"fast": 1.9 * NS, "robust": 2.9 * NS}
+READ_AT = {"fast": 3.9 * NS, "robust": 6.9 * NS}
 SHARE_FROM = 0.95 * NS
 SHARE_EDGE = 1.0 * NS
 
@@ -345,11 +348,12 @@ def read_spectrum(path):
     return data[:, 0], data[:, 1]
 
 
-def check_bias(log, vdd):
+def check_bias(log, vdd, column=None):
     """Confirm from the noise run's log that auto-zero holds the first stage at its trip point."""
-    found = dict(re.findall(r"(?m)^v\(xcol\.xsa\.([ax])\)\s*=\s*(\S+)", log))
+    found = {name.lower(): value for name, value in re.findall(r"(?m)^v\(([\w.]+)\)\s*=\s*(\S+)", log)}
+    probes = {node: probe(column, f"xcol.xsa.{node}").lower() for node in ("a", "x")}
     try:
-        bias = {node: float(found[node]) for node in ("a", "x")}
+        bias = {node: float(found[name]) for node, name in probes.items()}
     except (KeyError, ValueError):
         raise ModelError(f"noise run: no operating point of nodes a and x in the log ({found})") from None
     if not all(map(math.isfinite, bias.values())) or abs(bias["a"] - bias["x"]) > 0.02 * vdd:
@@ -502,20 +506,35 @@ def _children_time():
     return usage.children_user + usage.children_system
 
 
-def read_traces(path, names):
-    """Read a wrdata file, turning any defect into a ModelError."""
+def probe(column, name):
+    """A node of the deck's column as the netlist spells it, or as written without a column."""
+    return name if column is None else column.probe(name, "xcol")
+
+
+def read_traces(path, names, column=None):
+    """Read a wrdata file, turning any defect into a ModelError.
+
+    A node of the column is read as the netlist spells it and returned
+    under its hierarchical name, so xcol.xsa.a stands for xcol.xsa_a too.
+    """
+    spelled = {name: probe(column, name) for name in names}
     try:
-        return waves.read(path, names)
+        found = waves.read(path, spelled.values())
     except waves.WaveError as error:
         raise ModelError(str(error)) from None
+    return waves.Waves({name: found[spelled[name]] for name in names}, path)
 
 
 # Whole model
 
 def run_model(setup):
     """Run every block deck and the access path, and return the figures."""
-    templates = {name: (BENCHES / f"model_{name}.sp").read_text() for name in ("trip", "current", "ramp", "noise")}
     netlist_text = setup.netlist.read_text()
+    column = netlist.Column(netlist_text)
+    print(f"model: {'flat' if column.flat else 'hierarchical'} santrip_column")
+    templates = {name: column.deck((BENCHES / f"model_{name}.sp").read_text())
+                 for name in ("trip", "current", "ramp", "noise")}
+    templates["access"] = column.deck(access_deck(ROOT, netlist_text))
     vdd = setup.vdd
     nominal = header_variant(setup.header, mismatch=False)
 
@@ -523,7 +542,7 @@ def run_model(setup):
     trip_traces = read_traces(
         simulate(setup, "trip", templates["trip"],
                  parameters(tr1=FIRST_EDGE, t_end=FIRST_EDGE + 78 * NS, i_trip=TRIP_CURRENT), nominal),
-        ["time", "clk", "xcol.rbl", "xcol.xsa.a", "xcol.xsa.y"])
+        ["time", "clk", "xcol.rbl", "xcol.xsa.a", "xcol.xsa.y"], column)
     trip = dict(zip(MODES, trip_points(trip_traces, vdd, 2)))
     v_trip = {mode: trip[mode].v_trip for mode in MODES}
     clock_delay = trip["fast"].rise - FIRST_EDGE
@@ -545,8 +564,8 @@ def run_model(setup):
     except FunctionError as error:
         raise ModelError(str(error)) from None
     access_traces = read_traces(
-        simulate(setup, "access", access_deck(ROOT, netlist_text), header=nominal, minutes=ACCESS_MINUTES),
-        ["time", "clk", "dout", "clk_b", "rwl0", "rwl1", "xcol.rbl", "open"])
+        simulate(setup, "access", templates["access"], header=nominal, minutes=ACCESS_MINUTES),
+        ["time", "clk", "dout", "clk_b", "rwl0", "rwl1", "xcol.rbl", "open"], column)
     path = access_path(access_traces, reads, vdd)
     for mode in MODES:
         print(f"model: transistor {mode} {path.transistor[mode] / NS:.3f} ns, read of 0 {path.read_zero[mode] / NS:.3f} ns, "
@@ -580,7 +599,7 @@ def run_model(setup):
         simulate(setup, "ramp", templates["ramp"],
                  parameters(i_fast=ramp_current["fast"], i_robust=ramp_current["robust"],
                             tr1=FIRST_EDGE, t_start=clock_delay + path.wordline_offset), nominal),
-        ["time", "clk", "xcol.rbl", "xcol.xsa.o", "dout"])
+        ["time", "clk", "xcol.rbl", "xcol.xsa.o", "dout"], column)
     ramp = {mode: ramp_response(ramp_traces, vdd, v_trip[mode], cycle) for cycle, mode in zip(RAMP_CYCLES, MODES)}
     t_one = {mode: one_response(ramp_traces, vdd, cycle) for cycle, mode in zip(ONE_CYCLES, MODES)}
     for mode in MODES:
@@ -599,7 +618,7 @@ def run_model(setup):
 
     # Noise estimate from .noise in auto-zero
     noise_path = simulate(setup, "noise", templates["noise"], header=nominal)
-    check_bias((setup.folder / "noise.log").read_text(), vdd)
+    check_bias((setup.folder / "noise.log").read_text(), vdd, column)
     frequency, density = read_spectrum(noise_path)
     decision = path.wordline_offset + capacitance["fast"] * v_trip["fast"] / ramp_current["fast"]
     sigma_noise = sampled_noise(frequency, density, decision) / coupling["fast"]
@@ -612,7 +631,7 @@ def run_model(setup):
         sample = read_traces(simulate(setup, f"trip_seed{seed}", templates["trip"],
                                       parameters(tr1=FIRST_EDGE, t_end=FIRST_EDGE + 20 * NS, i_trip=TRIP_CURRENT),
                                       header_variant(setup.header, mismatch=True, seed=seed)),
-                             ["time", "clk", "xcol.rbl", "xcol.xsa.y"])
+                             ["time", "clk", "xcol.rbl", "xcol.xsa.y"], column)
         samples.append(trip_points(sample, vdd, 1)[0].v_trip)
     sigma_trip = float(np.std(samples, ddof=1))
     if not sigma_trip > 0:
@@ -649,7 +668,7 @@ def main(argv=None):
         setup = setup_from_environment()
         print(f"model: {setup.label or 'corner not named'}, decks in {setup.folder}", flush=True)
         figures, worst = run_model(setup)
-    except (ModelError, waves.WaveError, FunctionError, OSError) as error:
+    except (ModelError, netlist.NetlistError, waves.WaveError, FunctionError, OSError) as error:
         print(f"model: failed: {error}", file=sys.stderr)
         return 1
     print(f"model: larger access error in {worst} mode")

@@ -9,11 +9,15 @@ from pathlib import Path
 
 import numpy as np
 
-# Each loop is broken where its feedback switch meets the inverter output
+from .netlist import Column, NetlistError
+from .netlist import subcircuit as find_subcircuit
+
+# Each loop is broken where its auto-zero switches meet the stage output
 LOOPS = {
-    "first stage": {"node": "x", "switches": ("XS1P", "XS1N")},
-    "second stage": {"node": "y", "switches": ("XS2N", "XS2P")},
+    "first stage": {"node": "x", "input": "a"},
+    "second stage": {"node": "y", "input": "b"},
 }
+SWITCH_GATES = ("az", "az_n")
 
 # MODE pin level of the phase block in each mode
 MODES = {"fast": "vss", "robust": "vddsa"}
@@ -34,6 +38,10 @@ RAIL_SHARE = 0.1
 OTHER_COLUMNS = 15
 SENSE_INSTANCE = "XSA"
 
+# Rails of the tail devices and the deck nodes that feed them
+SENSE_RAILS = {"vss": "vss", "vdd": "vddsa"}
+COLUMN_RAILS = {"vss": "vss", "vddsa": "vddsa"}
+
 
 class StabilityError(RuntimeError):
     """A loop that cannot be measured."""
@@ -41,26 +49,52 @@ class StabilityError(RuntimeError):
 
 def subcircuit(netlist_text, name):
     """Return (port list, body lines) of one subcircuit of a netlist."""
-    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s+([^\n]*)\n(.*?)^\.ends", netlist_text)
-    if not match:
-        raise StabilityError(f"the netlist holds no subcircuit {name}")
-    return match[1].split(), match[2].strip().split("\n")
+    try:
+        return find_subcircuit(netlist_text, name)
+    except NetlistError as error:
+        raise StabilityError(str(error)) from None
 
 
-def broken_copy(ports, body, name, loop):
-    """Return a copy of santrip_sense with the loop opened by a series source and a shunt current."""
-    node, switches = loop["node"], loop["switches"]
-    lines, moved = [], 0
-    for line in body:
-        words = line.split()
-        if words and words[0].upper() in switches:
-            # drain and source of the switch: the one on the inverter output moves to the return node
-            terminals = [f"{node}_return" if word == node and index in (1, 3) else word for index, word in enumerate(words)]
-            moved += terminals != words
-            line = " ".join(terminals)
-        lines.append(line)
-    if moved != len(switches):
-        raise StabilityError(f"found {moved} of the switches {', '.join(switches)} on node {node}")
+def transistor(line):
+    """Return the name, drain, gate, source and body of a MOS line in lower case, or None for another element."""
+    words = line.split()
+    if len(words) < 6 or words[0][0].lower() not in "xm" or not re.search(r"(?i)[np]mos", words[5]):
+        return None
+    return [word.lower() for word in words[:5]]
+
+
+def switches(body, loop, prefix=""):
+    """Return the indices of the body lines that are auto-zero switches of one loop.
+
+    A switch is gated by az or az_n and joins the stage output to its input,
+    in either order, because an extraction may swap drain and source.
+    """
+    ends = {prefix + loop["node"], prefix + loop["input"]}
+    found = {gate: [] for gate in SWITCH_GATES}
+    for index, line in enumerate(body):
+        device = transistor(line)
+        if device and device[2] in found and {device[1], device[3]} == ends:
+            found[device[2]].append(index)
+    if not all(found.values()):
+        counts = ", ".join(f"{len(indices)} on {gate}" for gate, indices in found.items())
+        raise StabilityError(f"found switches between {' and '.join(sorted(ends))} with gates {counts}, "
+                             "a complementary pair expected")
+    return sorted(found["az"] + found["az_n"])
+
+
+def broken_copy(ports, body, name, loop, prefix=""):
+    """Return a copy of a subcircuit with one loop opened by a series source and a shunt current.
+
+    `prefix` leads every node of the sense amplifier, xsa_ in a flat column.
+    """
+    node = prefix + loop["node"]
+    lines = list(body)
+    for index in switches(body, loop, prefix):
+        # Move the switch terminal on the stage output to the return node
+        words = lines[index].split()
+        words = [f"{node}_return" if position in (1, 3) and word.lower() == node else word
+                 for position, word in enumerate(words)]
+        lines[index] = " ".join(words)
     lines += [f"VB {node} {node}_return dc 0 ac {{va}}", f"IB 0 {node} dc 0 ac {{ia}}"]
     return "\n".join([f".subckt {name} {' '.join(ports)} va=0 ia=0", *lines, f".ends {name}"])
 
@@ -81,21 +115,24 @@ def column_copy(ports, body, name, sense):
     return "\n".join([f".subckt {name} {' '.join(ports)} va=0 ia=0", *lines, f".ends {name}"])
 
 
-def tail_loads(sense_body, tag, count=OTHER_COLUMNS):
-    """Repeat the sense amplifier's tail devices on the reference lines of one copy, drains at their rail.
+def tail_loads(body, tag, rails=SENSE_RAILS, count=OTHER_COLUMNS):
+    """Repeat the tail devices of a body on the reference lines of one copy, drains at their rail.
 
     They stand for the tails of the other columns, which share the lines.
+    A tail is a transistor gated by vbn or vbp, with its body and its source
+    (either end of the channel) on a rail.
     """
-    rails = {"vss": "vss", "vdd": "vddsa"}
     lines = []
-    for line in sense_body:
-        words = line.split("$")[0].split()
-        if len(words) < 6 or words[2] not in REFERENCES:
+    for line in body:
+        device = transistor(line)
+        if not device or device[2] not in REFERENCES:
             continue
-        if words[3] not in rails or words[4] != words[3]:
-            raise StabilityError(f"tail {words[0]} has its source on {words[3]} and its body on {words[4]}")
-        rail = rails[words[3]]
-        lines += [f"{words[0]}_{tag}_{k} {rail} {tag}_{words[2]} {rail} {rail} {' '.join(words[5:])}" for k in range(count)]
+        _, drain, gate, source, bulk = device
+        words = line.split()
+        if bulk not in rails or bulk not in (drain, source):
+            raise StabilityError(f"tail {words[0]} has its channel on {drain} and {source} and its body on {bulk}")
+        rail = rails[bulk]
+        lines += [f"{words[0]}_{tag}_{k} {rail} {tag}_{gate} {rail} {rail} {' '.join(words[5:])}" for k in range(count)]
     gates = {line.split()[2] for line in lines}
     if gates != {f"{tag}_{reference}" for reference in REFERENCES}:
         raise StabilityError(f"the sense amplifier has tail gates on {sorted(gates) or 'neither reference'}, "
@@ -108,17 +145,32 @@ def connect(ports, fixed, tag):
     return [fixed.get(port, f"{tag}_{port}") for port in ports]
 
 
+def sense_node(column, node):
+    """A node of the sense amplifier below a column instance, as the netlist spells it (xsa.a, or xsa_a when flat)."""
+    try:
+        return column.node(f"{SENSE_INSTANCE.lower()}.{node}")
+    except NetlistError as error:
+        raise StabilityError(str(error)) from None
+
+
 def deck(header, netlist, cells, loops=LOOPS, modes=MODES):
     """Return the ngspice deck, the tag of each copy and the saved vectors.
 
     Every broken loop is measured twice (voltage and current injection) in
     each mode, each copy in a column of its own, biased by a phase block of
     its own, so that no injection reaches another copy through shared lines.
+    A flat column is broken in place. A hierarchical one gets a broken copy
+    of its santrip_sense.
     """
-    sense_ports, sense_body = subcircuit(cells, "santrip_sense")
     column_ports, column_body = subcircuit(cells, "santrip_column")
     phase_ports, _ = subcircuit(cells, "santrip_phase")
     write_ports, _ = subcircuit(cells, "santrip_write")
+    column = Column(cells)
+    if column.flat:
+        tail_body, rails, prefix = column_body, COLUMN_RAILS, f"{SENSE_INSTANCE.lower()}_"
+    else:
+        sense_ports, tail_body = subcircuit(cells, "santrip_sense")
+        rails, prefix = SENSE_RAILS, ""
 
     # Every column control must come from the phase block
     column_fixed = {port: "vss" for port in column_ports if re.fullmatch(r"[rw]wl\d+", port)}
@@ -130,14 +182,24 @@ def deck(header, netlist, cells, loops=LOOPS, modes=MODES):
     missing = [port for port in [*PINS, "mode", *BIAS, *REFERENCES] if port not in phase_ports]
     if missing:
         raise StabilityError(f"the phase block has no port(s) {', '.join(missing)}")
+    try:
+        latches = [(column.node(f"xb{cell}.q"), column.node(f"xb{cell}.qb")) for cell in range(16)]
+    except NetlistError as error:
+        raise StabilityError(str(error)) from None
 
     lines = ["Santrip auto-zero loop gain", f".include {header}", f".include {netlist}",
              "VDD vdd 0 {vdd}", "VSA vddsa 0 {vdd}", "VSS vss 0 0"]
     saved, tags, nodesets = [], [], []
     for index, loop in enumerate(loops.values()):
         sense = f"santrip_sense_loop{index}"
-        column = f"santrip_column_loop{index}"
-        lines += [broken_copy(sense_ports, sense_body, sense, loop), column_copy(column_ports, column_body, column, sense)]
+        name = f"santrip_column_loop{index}"
+        node = sense_node(column, loop["node"])
+        if column.flat:
+            lines.append(broken_copy(column_ports, column_body, name, loop, prefix))
+            branch = "vb"
+        else:
+            lines += [broken_copy(sense_ports, tail_body, sense, loop), column_copy(column_ports, column_body, name, sense)]
+            branch = f"{SENSE_INSTANCE.lower()}.vb"
         for mode, level in modes.items():
             for kind, values in (("v", "va=1 ia=0"), ("i", "va=0 ia=1")):
                 tag = f"{kind}{index}{mode}"
@@ -146,17 +208,16 @@ def deck(header, netlist, cells, loops=LOOPS, modes=MODES):
                 write_fixed = {"din": "vss", "wdrv_en": "vss", "vdd": "vdd", "vss": "vss"}
                 lines += [f"* {kind} injection, {mode} mode",
                           f"XPH_{tag} {' '.join(connect(phase_ports, phase_fixed, tag))} santrip_phase",
-                          *tail_loads(sense_body, tag),
+                          *tail_loads(tail_body, tag, rails),
                           f"XWR_{tag} {' '.join(connect(write_ports, write_fixed, tag))} santrip_write",
-                          f"XCOL_{tag} {' '.join(connect(column_ports, column_fixed, tag))} {column} {values}"]
-                nodesets += [f"v(xcol_{tag}.xb{cell}.q)=0 v(xcol_{tag}.xb{cell}.qb)={{vdd}}" for cell in range(16)]
-            node = loop["node"]
-            saved += [f"v(xcol_v{index}{mode}.xsa.{node})", f"v(xcol_v{index}{mode}.xsa.{node}_return)",
-                      f"v.xcol_i{index}{mode}.xsa.vb#branch"]
+                          f"XCOL_{tag} {' '.join(connect(column_ports, column_fixed, tag))} {name} {values}"]
+                nodesets += [f"v(xcol_{tag}.{q})=0 v(xcol_{tag}.{qb})={{vdd}}" for q, qb in latches]
+            saved += [f"v(xcol_v{index}{mode}.{node})", f"v(xcol_v{index}{mode}.{node}_return)",
+                      f"v.xcol_i{index}{mode}.{branch}#branch"]
 
     # Print the bias of every copy before the sweep
     printed = [f"v({tag}_{line})" for tag in tags for line in [*BIAS, *REFERENCES]]
-    printed += [f"v(xcol_{tag}.xsa.{node})" for tag in tags for node in ("a", "b")]
+    printed += [f"v(xcol_{tag}.{sense_node(column, node)})" for tag in tags for node in ("a", "b")]
     # Use KLU, because the default solver takes ten times the iterations to this operating point
     lines += [".nodeset " + " ".join(nodesets), ".option klu", ".ac dec 40 1e4 1e11", ".control", "op"]
     lines += [f"print {' '.join(printed[start:start + 8])}" for start in range(0, len(printed), 8)]
@@ -164,13 +225,18 @@ def deck(header, netlist, cells, loops=LOOPS, modes=MODES):
     return "\n".join(lines) + "\n", tags, saved
 
 
-def check_bias(log, tags, vdd):
-    """Confirm from the operating point in the log that every copy sits in auto-zero."""
+def check_bias(log, tags, vdd, column=None):
+    """Confirm from the operating point in the log that every copy sits in auto-zero.
+
+    `column` spells the amplifier's nodes for a flat netlist; without it they
+    are read as xsa.a and xsa.b.
+    """
     found = {name.lower(): value for name, value in re.findall(r"(?m)^v\(([\w.]+)\)\s*=\s*(\S+)", log)}
+    inner = {node: f"xsa.{node}" if column is None else sense_node(column, node) for node in ("a", "b")}
     for tag in tags:
         for line, share in [*BIAS.items(), *((reference, None) for reference in REFERENCES),
                             *((f"xsa.{node}", None) for node in ("a", "b"))]:
-            name = f"xcol_{tag}.{line}" if line.startswith("xsa.") else f"{tag}_{line}"
+            name = f"xcol_{tag}.{inner[line[4:]]}" if line.startswith("xsa.") else f"{tag}_{line}"
             try:
                 level = float(found[name.lower()])
             except (KeyError, ValueError):
@@ -246,15 +312,18 @@ def main():
         print(f"stability: SIGNOFF_VDD={os.environ['SIGNOFF_VDD']!r} is not a number", file=sys.stderr)
         return 1
     try:
-        text, tags, saved = deck(header, netlist, Path(netlist).read_text())
+        cells = Path(netlist).read_text()
+        column = Column(cells)
+        text, tags, saved = deck(header, netlist, cells)
         (folder / "loop.sp").write_text(text)
-        print(f"stability: running the loop-gain deck, {len(tags)} broken copies", flush=True)
+        print(f"stability: {'flat' if column.flat else 'hierarchical'} santrip_column, "
+              f"running the loop-gain deck, {len(tags)} broken copies", flush=True)
         done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
         log = done.stdout + done.stderr
         (folder / "loop.log").write_text(log)
         if done.returncode or re.search(r"(?mi)^\s*error|timestep too small|simulation\(s\) aborted", log):
             raise StabilityError(f"ngspice failed; see {folder / 'loop.log'}")
-        check_bias(done.stdout, tags, vdd)
+        check_bias(done.stdout, tags, vdd, column)
         print("stability: every copy is in auto-zero, with both references inside the rails")
         data = np.loadtxt(folder / "loop.txt", skiprows=1, ndmin=2)
         labels = [f"{label}, {mode} mode" for label in LOOPS for mode in MODES]
@@ -263,7 +332,7 @@ def main():
             print(f"stability: {label}, dc gain {gain:.1f}, unity gain at {unity / 1e6:.1f} MHz, phase margin {margin:.1f} deg")
         worst, margin = least_margin(found)
         print(f"stability: least margin in the {worst}")
-    except (OSError, ValueError, StabilityError, subprocess.TimeoutExpired) as error:
+    except (OSError, ValueError, StabilityError, NetlistError, subprocess.TimeoutExpired) as error:
         print(f"stability: {error}", file=sys.stderr)
         return 1
     print(f"phase_margin_deg = {margin:.3f}")

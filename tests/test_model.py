@@ -2,6 +2,7 @@
 
 import json
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -10,9 +11,13 @@ import pytest
 from santrip import model
 from santrip.function import load_expected
 from santrip.model import ModelError
+from santrip.netlist import Column, NetlistError
 from santrip.waves import Waves
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+FLAT = Column((CASES / "column_flat.spice").read_text())
+HIERARCHICAL = Column((CASES / "column_hierarchical.spice").read_text())
 NS = 1e-9
 VDD = 1.0
 
@@ -311,13 +316,13 @@ def current_run(leak=-2e-9, read=(-50e-6, -48e-6), share=0.3e-15):
     # The shared charge is drawn as a 0.2 ns pulse on top of the reference column's current
     pulse = share / (0.2 * NS)
     return traces({
-        "i(vread)": [(0, read[0]), (1.0 * NS, read[0]), (2.0 * NS, read[0]), (2.05 * NS, read[1]), (6 * NS, read[1])],
-        "i(vleak)": [(0, leak), (6 * NS, leak)],
-        "i(vtrip)": [(0, -3e-9), (2.0 * NS, -3e-9), (2.05 * NS, -2e-9), (6 * NS, -2e-9)],
-        "i(vref)": [(0, leak), (6 * NS, leak)],
+        "i(vread)": [(0, read[0]), (1.0 * NS, read[0]), (4.0 * NS, read[0]), (4.05 * NS, read[1]), (8 * NS, read[1])],
+        "i(vleak)": [(0, leak), (8 * NS, leak)],
+        "i(vtrip)": [(0, -3e-9), (4.0 * NS, -3e-9), (4.05 * NS, -2e-9), (8 * NS, -2e-9)],
+        "i(vref)": [(0, leak), (8 * NS, leak)],
         "i(vshare)": [(0, leak), (1.1 * NS, leak), (1.1001 * NS, leak - pulse), (1.3 * NS, leak - pulse),
-                      (1.3001 * NS, leak), (6 * NS, leak)],
-    }, step=0.0001 * NS, end=6 * NS)
+                      (1.3001 * NS, leak), (8 * NS, leak)],
+    }, step=0.0001 * NS, end=8 * NS)
 
 
 def test_cell_currents_on_known_waveforms():
@@ -340,7 +345,7 @@ def test_current_run_with_bitline_gaining_charge_fails():
 
 def test_share_window_beyond_the_run_fails():
     with pytest.raises(ModelError, match="outside the run"):
-        model.cell_currents(current_run(), 7 * NS)
+        model.cell_currents(current_run(), 9 * NS)
 
 
 # Access path
@@ -442,7 +447,60 @@ def test_missing_or_garbled_block_result_fails(tmp_path, text, message):
         model.read_traces(path, ["time", "clk", "xcol.rbl", "xcol.xsa.y"])
 
 
+@pytest.mark.parametrize("column, header", [
+    (FLAT, " time v(clk) v(xcol.rbl) v(xcol.xsa_y)\n"),
+    (HIERARCHICAL, " time v(clk) v(xcol.rbl) v(xcol.xsa.y)\n"),
+    (None, " time v(clk) v(xcol.rbl) v(xcol.xsa.y)\n"),
+])
+def test_column_traces_come_back_under_hierarchical_names(tmp_path, column, header):
+    path = tmp_path / "trip.txt"
+    path.write_text(header + " 0 0 1 0.5\n 1e-9 1 1 0.4\n")
+    found = model.read_traces(path, ["time", "clk", "xcol.rbl", "xcol.xsa.y"], column)
+    assert list(found["xcol.xsa.y"]) == [0.5, 0.4]
+    assert list(found) == ["time", "clk", "xcol.rbl", "xcol.xsa.y"]
+
+
+def test_flat_trace_read_by_its_hierarchical_spelling_fails(tmp_path):
+    path = tmp_path / "trip.txt"
+    path.write_text(" time v(xcol.xsa.y)\n 0 0.5\n 1e-9 0.4\n")
+    with pytest.raises(ModelError, match="missing trace.*xcol.xsa_y"):
+        model.read_traces(path, ["time", "xcol.xsa.y"], FLAT)
+
+
+def test_flat_column_without_a_traced_node_fails(tmp_path):
+    column = Column((CASES / "column_flat.spice").read_text().replace("xsa_o", "xsa_out"))
+    with pytest.raises(NetlistError, match="no node xsa_o"):
+        model.read_traces(tmp_path / "ramp.txt", ["time", "xcol.xsa.o"], column)
+
+
 # Decks
+
+@pytest.mark.parametrize("name", ["trip", "current", "ramp", "noise"])
+def test_flat_model_decks_name_the_column_nodes_with_underscores(name):
+    print(f"model: model_{name}.sp on the flat case")
+    template = (ROOT / "benches" / f"model_{name}.sp").read_text()
+    text = FLAT.deck(template)
+    body = "\n".join(line for line in text.split("\n")[1:] if not line.startswith("*"))
+    assert not re.search(r"\bx(col|read|leak|share|ref|trip)\.x\w+\.", body)
+    assert HIERARCHICAL.deck(template) == template
+    if name == "current":
+        assert "v(xshare.xb0_rmid)=0" in text and "vread xread.rbl 0" in text
+    else:
+        assert "xcol.xb0_q" in text and "xcol.xsa_" in text
+
+
+def test_access_deck_names_the_flat_column_nodes():
+    netlist = "\n".join(f".subckt {cell} a b\n.ends" for cell in
+                        ("santrip_rowdec", "santrip_ctrl", "santrip_write", "santrip_phase"))
+    deck = FLAT.deck(model.access_deck(ROOT, netlist + "\n" + (CASES / "column_flat.spice").read_text()))
+    assert "v(xcol.xb15_qb)=0" in deck and "v(xcol.xsa_x)" in deck and "v(xcol.xsa.x)" not in deck
+
+
+def test_noise_bias_of_a_flat_column_passes():
+    model.check_bias("v(xcol.xsa_a) = 4.9768e-01\nv(xcol.xsa_x) = 4.9770e-01\n", VDD, FLAT)
+    with pytest.raises(ModelError, match="no operating point"):
+        model.check_bias("v(xcol.xsa.a) = 4.9768e-01\nv(xcol.xsa.x) = 4.9770e-01\n", VDD, FLAT)
+
 
 def test_fill_replaces_every_placeholder():
     assert model.fill("a {{x}} b {{y}} {vdd}", {"x": 1, "y": "two"}) == "a 1 b two {vdd}"
@@ -557,6 +615,21 @@ def test_command_without_environment_exits_non_zero(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert model.main([]) == 1
     assert "not set" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("change, message", [
+    (("xsa_y", "xsa_q"), "no node xsa_y"),
+    (("xb3_q ", "xb3_p "), "no node xb3_q"),
+])
+def test_command_on_a_flat_column_without_a_probed_node_exits_non_zero(tmp_path, monkeypatch, capsys, change, message):
+    found = environment(tmp_path)
+    (tmp_path / "cells.spice").write_text((CASES / "column_flat.spice").read_text().replace(*change))
+    for name, value in found.items():
+        monkeypatch.setenv(name, value)
+    assert model.main([]) == 1
+    captured = capsys.readouterr()
+    assert "flat santrip_column" in captured.out and message in captured.err
+    assert not list(tmp_path.glob("*.sp"))
 
 
 def tiny_setup(tmp_path):

@@ -1,12 +1,16 @@
 """Tests of the auto-zero loop-gain measurement."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from santrip import stability
 
+CASES = Path(__file__).parent / "cases"
+FLAT = (CASES / "column_flat.spice").read_text()
+HIERARCHICAL = (CASES / "column_hierarchical.spice").read_text()
 FREQUENCY = np.logspace(3, 10, 400)
 
 
@@ -89,7 +93,7 @@ XSA rbl az az_n dout vbn vbp vddsa vss santrip_sense
 .ends santrip_column
 """
 
-PHASE = """.subckt santrip_phase clk win sa_en mode rwl_en az az_n stepf stepr stepz reg open open_n park park_n vbn vbp rwl_go vdd vss
+PHASE = """.subckt santrip_phase clk win sa_en mode rwl_en pre_n az az_n stepf stepr stepz reg open open_n park park_n vbn vbp rwl_go vdd vss
 .ends santrip_phase
 .subckt santrip_write din wdrv_en wbl wblb vdd vss
 .ends santrip_write
@@ -141,13 +145,60 @@ def test_tail_loads_repeat_both_tails_on_their_rails():
 
 
 def test_deck_biases_every_copy_from_its_own_phase_block():
-    text, tags, saved = stability.deck("header.spice", "cells.spice", SENSE + COLUMN + PHASE)
+    print("stability: hierarchical case")
+    text, tags, saved = stability.deck("header.spice", "cells.spice", HIERARCHICAL + PHASE)
     assert len(tags) == 8 and len(saved) == 12
-    assert "XPH_v0robust vss vss vddsa vddsa vss v0robust_az" in text
-    assert "XPH_i1fast vss vss vddsa vss vss i1fast_az" in text
-    assert "XCOL_i1fast vss i1fast_wbl i1fast_wblb i1fast_az i1fast_az_n i1fast_vbn i1fast_vbp i1fast_dout vdd vddsa vss " \
-           "santrip_column_loop1 va=0 ia=1" in text
+    assert "XPH_v0robust vss vss vddsa vddsa vss v0robust_pre_n v0robust_az" in text
+    assert "XPH_i1fast vss vss vddsa vss vss i1fast_pre_n i1fast_az" in text
+    assert "XCOL_i1fast vss i1fast_wbl i1fast_wblb i1fast_pre_n i1fast_az i1fast_az_n i1fast_vbn i1fast_vbp i1fast_dout " \
+           "vdd vddsa vss santrip_column_loop1 va=0 ia=1" in text
+    assert "XS1P a az_n x_return vdd" in text and "XS2N b az y_return vss" in text
+    assert "v(xcol_v0fast.xb15.qb)={vdd}" in text
     assert saved[:3] == ["v(xcol_v0fast.xsa.x)", "v(xcol_v0fast.xsa.x_return)", "v.xcol_i0fast.xsa.vb#branch"]
+
+
+def test_flat_column_is_broken_in_place():
+    print("stability: flat case")
+    text, tags, saved = stability.deck("header.spice", "cells.spice", FLAT + PHASE)
+    assert len(tags) == 8 and "santrip_sense" not in text
+    first, second = text.split(".subckt santrip_column_loop1")
+
+    # Switches found by their terminals, drain and source either way round
+    assert "X22 xsa_x_return az_n xsa_a vddsa" in first and "X23 xsa_a az xsa_x_return vss" in first
+    assert "X29 xsa_y az xsa_b vss" in first and "X24 xsa_a xsa_x xsa_r5 vss" in first
+    assert "X29 xsa_y_return az xsa_b vss" in second and "X30 xsa_b az_n xsa_y_return vddsa" in second
+    assert "VB xsa_x xsa_x_return dc 0 ac {va}" in first and "IB 0 xsa_y dc 0 ac {ia}" in second
+    assert "Cw1 xsa_a xsa_x 4.9e-16" in first
+
+    # Tail loads from the flat column, wiring capacitors left out
+    assert "X21_v0fast_0 vss v0fast_vbn vss vss sg13_lv_nmos ad=0.2244p" in text
+    assert "X26_i1robust_14 vddsa i1robust_vbp vddsa vddsa sg13_lv_pmos w=1.32u l=0.4u" in text
+    assert "Cw0_" not in text and text.count("X21_v0fast_") == stability.OTHER_COLUMNS
+
+    assert "v(xcol_v0fast.xb15_q)=0 v(xcol_v0fast.xb15_qb)={vdd}" in text
+    assert saved[:3] == ["v(xcol_v0fast.xsa_x)", "v(xcol_v0fast.xsa_x_return)", "v.xcol_i0fast.vb#branch"]
+    assert saved[6:9] == ["v(xcol_v1fast.xsa_y)", "v(xcol_v1fast.xsa_y_return)", "v.xcol_i1fast.vb#branch"]
+    assert "v(xcol_i1robust.xsa_a) v(xcol_i1robust.xsa_b)" in text
+
+
+@pytest.mark.parametrize("change, message", [
+    (("X30 xsa_b az_n xsa_y vddsa", "X30 xsa_b az_n xsa_t2 vddsa"), "xsa_b and xsa_y with gates 1 on az, 0 on az_n"),
+    (("X23 xsa_a az xsa_x", "X23 xsa_a az_n xsa_x"), "xsa_a and xsa_x with gates 0 on az, 2 on az_n"),
+    (("xsa_y", "xsa_q"), "no node xsa_y"),
+    (("xb7_qb", "xb7_nq"), "no node xb7_qb"),
+    (("X26 xsa_t2 vbp vddsa vddsa", "X26 xsa_t2 vbp vddsa vdd"), "tail X26 has its channel on xsa_t2 and vddsa"),
+    (("X21 vss vbn", "X21 vss vbx"), "tail gates on .*v0fast_vbp.*both vbn and vbp"),
+])
+def test_flat_column_without_a_switch_or_node_fails(change, message):
+    with pytest.raises(stability.StabilityError, match=message):
+        stability.deck("header.spice", "cells.spice", FLAT.replace(*change) + PHASE)
+
+
+def test_hierarchical_column_without_a_switch_fails():
+    with pytest.raises(stability.StabilityError, match="between a and x with gates 1 on az, 0 on az_n"):
+        stability.deck("header.spice", "cells.spice", HIERARCHICAL.replace("XS1P a az_n x vdd", "XS1P a az_n t1 vdd") + PHASE)
+    with pytest.raises(stability.StabilityError, match="no subcircuit santrip_sense"):
+        stability.deck("header.spice", "cells.spice", HIERARCHICAL.replace(".subckt santrip_sense", ".subckt santrip_amp") + PHASE)
 
 
 def test_deck_refuses_a_column_port_no_phase_output_drives():
@@ -219,3 +270,18 @@ def test_least_margin_in_either_order(order):
 def test_margins_refuse_a_wrong_column_count():
     with pytest.raises(stability.StabilityError, match="13 expected"):
         stability.margins(np.column_stack([FREQUENCY, *loop_columns(1e-3, 400e-15)]), ["one", "two"])
+
+
+@pytest.mark.parametrize("change, message", [
+    (("X22 xsa_x az_n", "X22 xsa_t1 az_n"), "xsa_a and xsa_x with gates 1 on az, 0 on az_n"),
+    (("xsa_x", "xsa_out"), "no node xsa_x"),
+])
+def test_command_on_a_flat_column_without_a_switch_or_node_exits_non_zero(tmp_path, monkeypatch, capsys, change, message):
+    print(f"stability: flat case with {change[0]} changed")
+    (tmp_path / "cells.spice").write_text(FLAT.replace(*change) + PHASE)
+    for name, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": tmp_path / "header.spice",
+                        "SIGNOFF_NETLIST": tmp_path / "cells.spice", "SIGNOFF_VDD": "1.0"}.items():
+        monkeypatch.setenv(name, str(value))
+    assert stability.main() == 1
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "loop.sp").exists()
