@@ -94,17 +94,22 @@ signoff/column.toml signs the drawn column off on its own. The column bench (ben
 
 The macro's benches still run on the schematic column, which no longer carries the 8 fF wire-load estimates of rbl, wbl and wblb that the drawing replaced; the extraction gives 15.8 fF on rbl. The extracted column changes the figures as follows. The schematic figures are from `signoff run`, the extracted ones from `signoff sim` of each bench on a copy of signoff/santrip.toml with the column's layout key, on 2026-12-22 on the layout of commit bcf4819:
 
-| Figure | Schematic | Extracted |
-|---|---|---|
-| Trip at 1.0 V, fast / robust, ff | 130.2 / 221.1 mV | 119.6 / 197.8 mV |
-| Trip at 1.0 V, fast / robust, ss | 166.5 / 263.2 mV | fast not reached / 264.1 mV |
-| Trip at 1.0 V, fast / robust, tt | 144.4 / 243.5 mV | 141.2 / 230.8 mV |
-| Fast access, ss, 1.0 V, -40 C | 4.40 ns | 8.60 ns |
-| Fast access, tt, 1.0 V, -40 and 125 C | 3.70 and 3.29 ns | no value: a read of 1 does not resolve inside the window |
-| disturb_robust, ff | 0 flips under 160 mV steps | 3 flips under 96 mV steps |
-| Read energy, tt | 4.35 pJ | 7.95 pJ (sense amplifiers and phase block 6.35 pJ) |
+The last column, "extracted, resized", is the fourth attempt, kept on the branch column-resize: `signoff run signoff/santrip.toml` of its commit 0670b1a on 2026-12-23 (not a clean clone) with the column's layout key.
 
-These misses keep the extracted column out of the macro's sign-off; the three layout attempts and their figures are in doc/failures.md and the item in signoff/pending (extracted-column).
+| Figure | Schematic | Extracted | Extracted, resized |
+|---|---|---|---|
+| Trip at 1.0 V, fast / robust, ff | 130.2 / 221.1 mV | 119.6 / 197.8 mV | 124.5 / 201.9 mV |
+| Trip at 1.0 V, fast / robust, ss | 166.5 / 263.2 mV | fast not reached / 264.1 mV | 170.4 / 247.8 mV |
+| Trip at 1.0 V, fast / robust, tt | 144.4 / 243.5 mV | 141.2 / 230.8 mV | 137.4 / 224.9 mV |
+| Fast access, ss, 1.0 V, -40 C | 4.40 ns | 8.60 ns | 5.47 ns |
+| Fast access, tt, 1.0 V, -40 and 125 C | 3.70 and 3.29 ns | no value: a read of 1 does not resolve inside the window | 5.07 and 3.99 ns |
+| disturb_robust | 0 flips under 160 to 184 mV steps | 3 flips at ff under 96 mV steps | 1 flip at tt and at sf under 139 mV steps |
+| function_fast | 0 errors | not run | 264 to 272 errors at every corner: DOUT reads 0 after the first read |
+| Read energy, tt | 4.35 pJ | 7.95 pJ (sense amplifiers and phase block 6.35 pJ) | no value: the energy deck stopped at 3.35 ns |
+
+These misses keep the extracted column out of the macro's sign-off; the four attempts and their figures are in doc/failures.md and the item in signoff/pending (extracted-column).
+
+The model and stability benches read either form of the column, the schematic's or the flat one that Magic extracts (santrip/netlist.py names its inner nodes, xsa_a for xsa.a), and stop before any simulation if a node or switch they need is missing.
 
 ## Pins and timing
 

@@ -96,6 +96,8 @@ Three more attempts on the fast setting were run on copies of the function decks
 3. The 0.45 ns clock-gate delay of din_q moved out of Icarus into XSPICE d_buffer delays (benches/santrip_sequencer_cosim.spice), because an output that Icarus schedules on its own makes d_cosim cut the SPICE step back to it. With TMAX 1 ns and xtrtol 7, function_fast at ss still stopped at 639.6 ns on xseq.xorwl_en.net1, as before. With the fast setting (TMAX 0.2 ns and xtrtol 7), function_robust at sf, which had stopped at 917.6 ns, ran through, and so did both function benches at every other corner: 0 errors in all ten runs, 25 to 29 CPU minutes each with eleven runs sharing eight cores.
 Every failure stopped on the inner node of the kit buffer that carries rwl_en, with the step cut to about 1e-21 s, so Newton failed there at any step size; why the clock-gate delay in Icarus set it off is not understood. With xtrtol 7 the tt run takes 11,741 time points at TMAX 1 ns and 12,612 at TMAX 0.5 ns (with abstol 1e-10 and vntol 1e-5), against 31,758 for tight, so xtrtol is the lever and TMAX hardly matters. CI now runs the fast setting with the delay in XSPICE.
 
+A further round on copies of the function decks (schematic, `signoff sim` and shortened runs by hand at ss, sf and fs, up to four at once on a loaded machine, not kept) found why the longer steps stop. The node that ngspice names is only the first of many that fail once Newton has gone wrong. Two causes were seen. Without an initial condition, 240 of the 256 bit cells start at mid-rail at ss and regenerate together about 20 ns in; an `.ic` on every cell removed the early stops of trap at sf and of gear at TMAX 0.2 ns with xtrtol 10. The remaining stops fall 16 to 19 ns into a cycle, where the row decoder's read-window timer switches inside one long step: in the saved run that stopped at 478.6 ns (gear, TMAX 1 ns), its output rose 150 mV and its slow node fell 170 mV within the last 1 ns step, and every retry down to 1e-21 s failed. itl4 has no effect, because ngspice raises it to 100 in these decks. Looser tolerances change the read data: trap with vntol 1e-5 and abstol 1e-10 read 0x7755 where 0xFFFF was written, and trap with xtrtol 14 gave 4 errors within 700 ns at ss. The settings that ran through the whole pattern were gear at TMAX 0.5 ns with the `.ic` (ss fast and robust and sf fast, 0 errors, 56,551 to 63,209 iterations against 63,577), which stopped at sf in robust mode at 1316 ns, and the present setting with the `.ic` (ss and sf in both modes, 0 errors, 2 to 3% fewer iterations). Neither is worth the change, so the function benches keep the present setting, and cpu-budget stays in signoff/pending.
+
 ## Model misses reads of 1 at ss
 The model took only the read of 0 (wordline, bitline to the trip, amplifier, output). In the redesign a read of 1 is the slower one at ss: the output stage opens 3.51 ns after CLK, and DOUT rises 0.96 ns later, at 4.46 ns, while a read of 0 completes at 4.07 ns (model bench at ss, 1.0 V, 125 C, `signoff sim model --corner ss`, schematic). model_access was 16.9 and 17.3% at ss against 15%.
 Two read-of-1 terms were tried, each with the model bench at the corners named:
@@ -118,3 +120,21 @@ The drawn column stays in the column sign-off, and the macro's benches stay on t
 
 ## Column bench step too small on the drawn bitline
 The column bench's coupling capacitor was first sized on the schematic column (4 fF, 119 to 135 mV). On the extracted column it gave 94.8 mV at tt and 91.5 mV at ff, because the drawn bitline carries 16 to 18 fF of wiring that the schematic no longer had, so column_disturb_step failed. The capacitor is now 5.6 fF, which gives 131.0 mV (ff) to 152.5 mV (ss) on the drawn bitline in the clean-clone run of commit bcf4819.
+
+## Drawn column resized for its wiring, and the macro on the extracted column
+A fourth attempt resized the amplifier and redrew the column for its wiring, and named the column's layout in signoff/santrip.toml, so that the macro's benches ran on the extracted column. It is kept on the branch column-resize (commit 0670b1a), whose doc/failures.md holds its steps. The channel was reordered so that the output nets sit at the bottom and a, b, x and y at the top with an empty slot between the stages, the devices of o were gathered, and the y gates went up in metal 2: the wiring on o fell from 24.7 to 7.8 fF and on y from 13.0 to 11.3 fF, while a (11.2 fF), x (7.8 fF) and b (8.0 fF) hardly moved. Both tails were doubled (5 uA each at tt), XO3 and XO4 went to 0.9 um and S1P to 2.5 um, the trip bench's ramp to 0.52 uA (11 mV/ns on the drawn bitline) and the disturb bench's capacitor to 5.6 fF, as in the column bench. signoff/column.toml still ended SIGNOFF PASS.
+`signoff run signoff/santrip.toml` on that commit (not a clean clone, stopped before the last two function runs, extracted column) gave:
+
+| Bench | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| Trip at 1.0 V, fast / robust (mV) | 137.4 / 224.9 | 170.4 / 247.8 | 124.5 / 201.9 | 146.1 / 231.5 | 129.6 / 214.5 |
+| Fast access at 1.0 V, -40 / 125 C (ns) | 5.07 / 3.99 | 5.47 / 5.10 | 3.61 / 3.25 | 5.39 / 4.01 | 4.80 / 4.02 |
+| Robust access at 1.0 V, -40 / 125 C (ns) | 5.70 / 4.02 | 5.54 / 5.37 | 3.98 / 3.27 | 6.10 / 4.06 | 5.33 / 4.04 |
+| disturb flips | 1 | 0 | 0 | 1 | 0 |
+| function_fast errors | 264 | 272 | 264 | 264 | 264 |
+| Start-up (ns) | 6.28 | 13.81 | 4.88 | 6.74 | 6.55 |
+| model_access at -40 / 125 C (%) | 6.77 / 6.87 | no value / 2.83 | 8.57 / 5.78 | 5.01 / 3.98 | 8.59 / 8.21 |
+
+Access now meets its limits at every corner, but the whole macro fails: in every function run DOUT reads 1 until the first read and 0 on every read after it, so each stored 1 is an error, while the critical-path access bench, which sets the cells by initial condition and drives the phase lines of the other columns with lumped loads, reads both values. The cause was not found in this attempt. The flips at tt and sf are the reads whose step comes 0.3 ns after the auto-zero release. The trips miss the fast window by 0.5 mV at ff and 0.4 mV at ss and the robust floor by 0.1 mV at ff, and at ss 14 of 30 mismatch samples did not reach the fast trip. The standby bench stopped on its initial conditions, because signoff renames xcol.xsa.a for the flat column but not the deeper xmac.xcol0.xsa.a, and the energy bench stopped at 3.35 ns with a time step too small on clk. Each function run took 41 to 48 minutes of CPU on a machine with up to 14 simulations on 8 cores, about twice the schematic's.
+The macro's sign-off therefore stays on the schematic column, with the sizes of the third attempt. The next steps are the whole-macro read of 1 on the extracted column (from the function deck with the amplifier nodes of one column saved), a second interstage unit, which moved the nominal trips of an edited extracted netlist to 129.2 / 209.4 mV at ff and 168.9 / 255.8 mV at ss, and bench initial conditions that name the flat column's nodes.
+
