@@ -24,7 +24,7 @@ Findings of the first review
      - A fast read of 0 at ss slews X and Y through 2 uA limiters and misses 6 ns.
      - high
      - Stage devices sized for ss, tails mirrored from one reference; the access bench saves X, Y and RBL.
-     - access bench at ss, 1.0 V: 4.40 ns fast and 4.40 ns robust at -40 C (`signoff run`, clean-clone run of commit bcf4819), against 6 ns; every corner in the README. On the extracted column the fast access at ss, -40 C is 8.60 ns (README, Column layout). The model's ramp deck times the amplifier alone from the bitline trip to the DOUT driver. The tail currents are not saved.
+     - access bench at ss, 1.0 V: 4.40 ns fast and 4.40 ns robust at -40 C (`signoff run`, clean-clone run of commit bcf4819), against 6 ns; every corner in the README. On the extracted column the fast access at ss, -40 C is 8.60 ns, and 5.47 ns after the resize on the branch column-resize, whose whole-macro function runs still fail (README, Column layout). The model's ramp deck times the amplifier alone from the bitline trip to the DOUT driver. The tail currents are not saved.
    * - DR-3
      - The falling edge after a read of 0 pushes current through the coupling capacitor and can flip the output before hold closes.
      - high
@@ -195,4 +195,4 @@ Findings of the review of the first cut
      - The first cut's step capacitors cannot be drawn.
      - high
      - Every MIM is a 2 um by 2 um unit: five in parallel for the coupling capacitor, one for C2, and the fast and robust steps each a series pair with its middle reset.
-     - The drawn column matches its schematic in LVS with the ten units in one array (`signoff run signoff/column.toml`). On the extracted column the trip bench gives 119.6 mV fast and 197.8 mV robust at ff and does not reach the fast trip at ss, because wiring on the pairs' middle nodes divides the step (doc/failures.md); the macro's benches stay on the schematic column (pending, extracted-column).
+     - The drawn column matches its schematic in LVS with the ten units in one array (`signoff run signoff/column.toml`). On the extracted column the trip bench gives 119.6 mV fast and 197.8 mV robust at ff and does not reach the fast trip at ss, because wiring on the pairs' middle nodes divides the step (doc/failures.md). The resize on the branch column-resize gives 124.5 / 201.9 mV at ff and 170.4 mV fast at ss, each under 1 mV outside its bound; the macro's benches stay on the schematic column (pending, extracted-column).
