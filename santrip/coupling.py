@@ -5,6 +5,8 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+from . import netlist
+
 STATIC_NETS = ("vss", "vdd", "vddsa")
 LIMIT = 0.05
 
@@ -29,27 +31,18 @@ def parse_value(text):
 
 def wiring_capacitors(netlist_text, cell):
     """Return (net_a, net_b, farad) for every capacitor card inside the subcircuit `cell`."""
-    lines = netlist_text.replace("\n+", " ").splitlines()
-    inside = False
-    found = False
+    try:
+        _, body = netlist.subcircuit(netlist_text, cell)
+    except netlist.NetlistError as error:
+        raise CouplingError(str(error)) from None
     capacitors = []
-    for number, line in enumerate(lines, 1):
+    for line in body:
         words = line.split()
-        if not words or words[0].startswith("*"):
+        if not words[0].lower().startswith("c"):
             continue
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell:
-            inside = found = True
-            continue
-        if keyword == ".ends" and inside:
-            inside = False
-            continue
-        if inside and keyword.startswith("c"):
-            if len(words) < 4:
-                raise CouplingError(f"line {number}: a capacitor needs two nets and a value: {line.strip()}")
-            capacitors.append((words[1].lower(), words[2].lower(), parse_value(words[3])))
-    if not found:
-        raise CouplingError(f"the netlist holds no subcircuit {cell}")
+        if len(words) < 4:
+            raise CouplingError(f"a capacitor needs two nets and a value: {line}")
+        capacitors.append((words[1].lower(), words[2].lower(), parse_value(words[3])))
     if not capacitors:
         raise CouplingError(f"subcircuit {cell} holds no wiring capacitance")
     return capacitors

@@ -210,4 +210,4 @@ CPU time of each bench in the last clean-clone `.ci/run` (2026-12-23, commit 6ba
 | access | 10 | 9.0 | 1.1 min |
 | every other bench of both configurations (trip with 30 samples at tt and ss and one run at each corner, trip_history, startup, stability, disturb, energy, standby, the sequencer checks, the column's DRC, LVS, extraction and column_disturb), the planted faults, pytest and the build | | 33.4, the rest of the whole run | |
 
-The whole `.ci/run` took 48.0 minutes of wall time and 309 CPU minutes (user and system time of the run), and printed the same verdicts and row figures as the run of commit bcf4819 that the Results table quotes. The sign-off must fit 200 CPU minutes with no run over 20, and it does not: every function run takes 23 to 26 CPU minutes, and on a 2-core machine the run would take about two and a half hours. The budget stays open in signoff/pending (cpu-budget), with the attempts on the integration settings in doc/failures.md. On the extracted column a function run took 41 to 48 CPU minutes on a machine with up to 14 simulations on 8 cores (doc/failures.md). The model bench halved (40.8 to 21.7 CPU minutes) when its trip and ramp decks got a step limit of 0.1 ns and 50 ps. `make test` starts one job for each core (`nproc`).
+The whole `.ci/run` took 48.0 minutes of wall time and 309 CPU minutes (user and system time of the run), and printed the same verdicts and row figures as the run of commit bcf4819 that the Results table quotes. A further clean-clone run, of commit 0c9d7a2, which changed only documents, gave the same verdicts in 53.1 minutes and 343 CPU minutes on a busier machine, with function runs of up to 28.2 CPU minutes. The sign-off must fit 200 CPU minutes with no run over 20, and it does not: every function run takes 23 to 26 CPU minutes, and on a 2-core machine the run would take about two and a half hours. The budget stays open in signoff/pending (cpu-budget), with the attempts on the integration settings in doc/failures.md. On the extracted column a function run took 41 to 48 CPU minutes on a machine with up to 14 simulations on 8 cores (doc/failures.md). The model bench halved (40.8 to 21.7 CPU minutes) when its trip and ramp decks got a step limit of 0.1 ns and 50 ps. `make test` starts one job for each core (`nproc`).
