@@ -12,7 +12,7 @@ SIGNOFF_JOBS ?= $(shell nproc)
 METHOD ?= fast
 METHODS_JOBS ?= 2
 
-.PHONY: all function function-methods test signoff clean trip-corners hold-high method FORCE
+.PHONY: all function function-methods test signoff clean trip-corners method FORCE
 
 all: rtl netlist stimuli method layout
 

@@ -79,20 +79,40 @@ XW15 dout15 vss cparasitic c=5f
 .tran 0.1n {t_end} 0 0.2n
 .save i(vseq) i(vsa) i(vrest) v(vseq) v(dout0) v(dout1) v(clk)
 
-* four checkerboard reads, from the rising edge at 110 ns to the one at 190 ns
+* Two checkerboard reads in each mode, one of each word, each with the low
+* phase after it, which is the auto-zero of the next read
+* (santrip.pattern.energy_windows): fast from the rising edge at 130 ns to
+* the one at 170 ns, robust from 190 to 230 ns. The row holds in each mode,
+* so read_pj is the larger.
 .control
 run
-meas tran q_seq integ i(vseq) from=110n to=190n
-meas tran q_sa integ i(vsa) from=110n to=190n
-meas tran q_rest integ i(vrest) from=110n to=190n
 let supply = v(vseq)[0]
-let seq_pj = -1e12*q_seq*supply/4
-let sa_pj = -1e12*q_sa*supply/4
-let rest_pj = -1e12*q_rest*supply/4
-let read_pj = seq_pj + sa_pj + rest_pj
-echo "seq_pj = $&seq_pj"
-echo "sa_pj = $&sa_pj"
-echo "rest_pj = $&rest_pj"
+meas tran q_seq_fast integ i(vseq) from=130n to=170n
+meas tran q_sa_fast integ i(vsa) from=130n to=170n
+meas tran q_rest_fast integ i(vrest) from=130n to=170n
+meas tran q_seq_robust integ i(vseq) from=190n to=230n
+meas tran q_sa_robust integ i(vsa) from=190n to=230n
+meas tran q_rest_robust integ i(vrest) from=190n to=230n
+let fast_seq_pj = -1e12*q_seq_fast*supply/2
+let fast_sa_pj = -1e12*q_sa_fast*supply/2
+let fast_rest_pj = -1e12*q_rest_fast*supply/2
+let fast_read_pj = fast_seq_pj + fast_sa_pj + fast_rest_pj
+let robust_seq_pj = -1e12*q_seq_robust*supply/2
+let robust_sa_pj = -1e12*q_sa_robust*supply/2
+let robust_rest_pj = -1e12*q_rest_robust*supply/2
+let robust_read_pj = robust_seq_pj + robust_sa_pj + robust_rest_pj
+let read_pj = fast_read_pj
+if robust_read_pj gt fast_read_pj
+  let read_pj = robust_read_pj
+end
+echo "fast_seq_pj = $&fast_seq_pj"
+echo "fast_sa_pj = $&fast_sa_pj"
+echo "fast_rest_pj = $&fast_rest_pj"
+echo "fast_read_pj = $&fast_read_pj"
+echo "robust_seq_pj = $&robust_seq_pj"
+echo "robust_sa_pj = $&robust_sa_pj"
+echo "robust_rest_pj = $&robust_rest_pj"
+echo "robust_read_pj = $&robust_read_pj"
 echo "read_pj = $&read_pj"
 .endc
 .end

@@ -114,7 +114,7 @@ XROFFP vbp sa_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ holds the tails off in st
 * kick both bias lines past their levels when the macro wakes
 * The reference alone would take several ns to charge the tail gates of 16
 * columns. The diodes pull an overdriven line back far faster than the
-* 3 uA reference charges it.
+* 6 uA reference charges it.
 XKD1 sa_en kick_d1 vdd vss santrip_inv
 XKD2 kick_d1 kick_d2 vdd vss santrip_inv
 XKD3 kick_d2 kick_d3 vdd vss santrip_inv

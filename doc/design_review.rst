@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the circuits were built (DR-1 to DR-12), a second reading of the plan and the specification found four more cases, and the review of the first cut found DR-13 to DR-28. Each finding is listed with its severity, the fix and the test or run that covers it, with the result seen so far. Results come from the schematic unless said otherwise. The column is drawn and signed off extracted in signoff/column.toml; the macro's benches still run on the schematic column (signoff/pending, extracted-column). A run named `signoff run` is the whole sign-off of signoff/santrip.toml in CI; `signoff sim BENCH --corner C` is that bench alone, run while working. Where a result belongs to the first cut (the design before the redesign of the sense amplifier and the shared phase block), it says so.
+The plan was reviewed before the circuits were built (DR-1 to DR-12), a second reading of the plan and the specification found four more cases, the review of the first cut found DR-13 to DR-28, and the review of the drawn column in its place found DR-29 to DR-45. Each finding is listed with its severity, the fix and the test or run that covers it, with the result seen so far. Results come from the schematic unless said otherwise. The column is drawn and signed off extracted in signoff/column.toml; the macro's benches still run on the schematic column, because with the extracted column in its place the whole macro fails function in both modes and fast access at 1.0 V (README, Column layout; signoff/pending, extracted-column). A run named `signoff run` is the whole sign-off of signoff/santrip.toml in CI; `signoff sim BENCH --corner C` is that bench alone, run while working. Where a result belongs to the first cut (the design before the redesign of the sense amplifier and the shared phase block), it says so.
 
 Findings of the first review
 ----------------------------
@@ -24,7 +24,7 @@ Findings of the first review
      - A fast read of 0 at ss slews X and Y through 2 uA limiters and misses 6 ns.
      - high
      - Stage devices sized for ss, tails mirrored from one reference; the access bench saves X, Y and RBL.
-     - access bench at ss, 1.0 V: 4.40 ns fast and 4.40 ns robust at -40 C (`signoff run`, clean-clone run of commit bcf4819), against 6 ns; every corner in the README. On the extracted column the fast access at ss, -40 C is 8.60 ns, and 5.47 ns after the resize on the branch column-resize, whose whole-macro function runs still fail (README, Column layout). The model's ramp deck times the amplifier alone from the bitline trip to the DOUT driver. The tail currents are not saved.
+     - access bench at ss, 1.0 V: 4.40 ns fast and 4.40 ns robust at -40 C (`signoff run`, clean-clone run of commit bcf4819), against 6 ns; every corner in the README. On the extracted column of the landed layout the fast access at ss, -40 C is 8.60 ns, and at every other corner and temperature a read of 1 after a read of 0 does not reach DOUT (README, Column layout). The model's ramp deck times the amplifier alone from the bitline trip to the DOUT driver. The tail currents are not saved.
    * - DR-3
      - The falling edge after a read of 0 pushes current through the coupling capacitor and can flip the output before hold closes.
      - high
@@ -54,12 +54,12 @@ Findings of the first review
      - A fast trip at a 90 mV floor gives a high error rate under the 60 mV stretch disturbance, and the trip grows with VDD.
      - medium
      - Windows at 1.0 V of 125 to 170 mV fast and 202 mV and up robust; the model carries leakage and charge-sharing terms.
-     - trip bench without mismatch at 1.0 V at every corner (trip_robust_floor in `signoff run`); `make trip-corners` at 1.0 and 1.32 V (README). The model prints the error rate under 60 mV at every corner and temperature. The disturb case at the falling edge on a freshly written cell is not built yet (pending, dr8-written-cell).
+     - trip bench without mismatch at 1.0 V at every corner, with its 0.5 uA bitline ramp (trip_robust_floor in `signoff run`); `make trip-corners` at 1.0 and 1.32 V (README). A slower droop trips lower, under the floor at 0.15 uA at ff (README). The model prints the error rate under 60 mV at every corner and temperature. The disturb case at the falling edge on a freshly written cell is not built yet (pending, dr8-written-cell).
    * - DR-9
      - Read energy of the sequencer, DOUT and ungated stages exceeds its budget.
      - medium
      - DIN bank clock-gated, output stage cut off while auto-zero runs, tails of 2.5 uA, no bias outside reset and detection.
-     - energy bench with separate supplies for the sequencer, the sense amplifiers with the phase block, and the rest (README for the figures of the last run).
+     - energy bench with separate supplies for the sequencer, the sense amplifiers with the phase block, and the rest, over two reads of each mode, each with its own auto-zero low phase: 4.72 pJ fast and 4.91 pJ robust at tt, unmet (README).
    * - DR-10
      - Whole-macro transients are too slow for CI.
      - high
@@ -98,7 +98,7 @@ Cases of the second reading
    * - 3
      - Robust mode can pass with little margin for trip spread, and the step size is printed but not bounded.
      - medium
-     - Rows of the project's own configuration: trip_robust_floor (at least 202 mV at 1.0 V at every corner), disturb_step (at least 120 mV) and disturb_judged (at least 3 reads judged).
+     - Rows of the project's own configuration: trip_robust_floor (at least 202 mV at 1.0 V at every corner, with the trip bench's 0.5 uA bitline ramp), disturb_step (at least 120 mV) and disturb_judged (at least 3 reads judged).
    * - 4
      - A read window up to a third of the leakage time allows several times the 10 mV leakage term.
      - medium
@@ -130,7 +130,7 @@ Findings of the review of the first cut
      - The disturb bench's steps sit at fixed times.
      - high
      - One step a read, its falling edge at 0.1, 0.5 and 0.9 of the armed window measured in the read before, held 2 ns or until the window closes; 3.9 fF of coupling.
-     - disturb_judged (own row, at least 3) and disturb_step (at least 120 mV): 3 judged and 126 mV at fs, 3 and 135 mV at ss (`signoff sim disturb`). The planted fault robust_step_on_vss must fail trip_robust_floor in `signoff run`.
+     - disturb_judged (own row, at least 3) and disturb_step (at least 120 mV): 3 judged at every corner and steps of 160.1 mV (ff) to 184.4 mV (ss) in the clean-clone run of commit bcf4819 (`signoff run`, schematic). The planted fault robust_step_on_vss fails trip_robust_floor in the same run.
    * - DR-16
      - window_leakage reads 0 because its reference is taken before the trip step.
      - medium
@@ -160,7 +160,7 @@ Findings of the review of the first cut
      - The whole sign-off took 589 CPU minutes.
      - high
      - Shared phase block, digital pins into d_cosim, faster integration in the whole-macro decks.
-     - The clean-clone `.ci/run` of commit bcf4819 took 295 CPU minutes and 48.6 minutes on 8 cores, with both configurations, against 200 CPU minutes; every function run took 23 to 26 CPU minutes against 20. Open in signoff/pending (cpu-budget), with three attempts on the integration settings in doc/failures.md.
+     - The clean-clone `.ci/run` of commit 6babdac took 309 CPU minutes and 48.0 minutes on 8 cores, with both configurations, against 200 CPU minutes; every function run took 23 to 26 CPU minutes against 20 (README, Simulation time). Open in signoff/pending (cpu-budget), with three attempts on the integration settings in doc/failures.md.
    * - DR-22
      - A fresh machine lacks pytest, pip refuses the system Python, a bench names a fixed kit path, make test starts 10 jobs.
      - medium
@@ -170,7 +170,7 @@ Findings of the review of the first cut
      - The CPU table was not measured.
      - high
      - Digital pins and xtrtol=7 in the access, disturb and model decks, the trip history in its own deck.
-     - Each bench's CPU time from the clean-clone `.ci/run` of commit bcf4819 in the README, as far as the logs give it; the short benches were not summed one by one (17.6 CPU minutes together with pytest and the build).
+     - Each bench's CPU time from the clean-clone `.ci/run` of commit 6babdac in the README, as far as the logs give it; the short benches were not summed one by one (33.4 CPU minutes together with pytest and the build). The energy bench's time is from its own run after the change of its window (README).
    * - DR-24
      - One bias state cannot reach 4 ns at ss with the first cut's stages.
      - high
@@ -195,4 +195,104 @@ Findings of the review of the first cut
      - The first cut's step capacitors cannot be drawn.
      - high
      - Every MIM is a 2 um by 2 um unit: five in parallel for the coupling capacitor, one for C2, and the fast and robust steps each a series pair with its middle reset.
-     - The drawn column matches its schematic in LVS with the ten units in one array (`signoff run signoff/column.toml`). On the extracted column the trip bench gives 119.6 mV fast and 197.8 mV robust at ff and does not reach the fast trip at ss, because wiring on the pairs' middle nodes divides the step (doc/failures.md). The resize on the branch column-resize gives 124.5 / 201.9 mV at ff and 170.4 mV fast at ss, each under 1 mV outside its bound; the macro's benches stay on the schematic column (pending, extracted-column).
+     - The drawn column matches its schematic in LVS with the ten units in one array (`signoff run signoff/column.toml`). On the extracted column the trip bench gives 119.6 mV fast and 197.8 mV robust at ff and does not reach the fast trip at ss, because wiring on the pairs' middle nodes divides the step (doc/failures.md). A resize of the amplifier was tried and not kept (doc/failures.md); the macro's benches stay on the schematic column (pending, extracted-column).
+
+Findings of the review of the drawn column in its place
+-------------------------------------------------------
+
+None of the fixes below is built yet, apart from the document fixes of DR-39 and DR-40. Each open finding has its row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 27 27
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - DR-29
+     - The 16 drawn columns load each phase line with about ten times the schematic's estimate, so the lines slow and RWL can rise before the trip step.
+     - high
+     - Line drivers sized for the drawn load; RWL waits for the trip step at the far column; line loads from the extraction. Not built.
+     - Not built (pending, dr29-phase-lines). On the landed drawn column the whole-macro function runs fail today (README, Column layout).
+   * - DR-30
+     - vbn and vbp run between switching lines; the trip step drags the tails off during detection, so no read of 1 resolves.
+     - high
+     - Static shields beside each bias line, the lines held at the phase block. Not built.
+     - Not built (pending, dr30-bias-lines).
+   * - DR-31
+     - The critical-path deck loads the other 15 columns with gate capacitance only, so it can read where the whole macro does not.
+     - high
+     - Each shared line in the critical-path deck carries the other 15 columns' extracted load and couplings. Not built.
+     - Not built (pending, dr31-critical-path-load).
+   * - DR-32
+     - A read of 1 on the drawn column slews through the drawn load of o and a weak output stage.
+     - high
+     - A short o net, shared diffusion of XM5 and XM6, an output stage sized for its drawn load. Not built on main; a resize was tried and not kept (doc/failures.md).
+     - Not built (pending, dr32-output-stage). The access bench on the landed extracted column is in the README, Column layout.
+   * - DR-33
+     - The series pairs of MIM units make the trip depend on the middle nodes' wiring.
+     - high
+     - Whole units stepped onto a with no middle node, the a-to-rbl wiring counted in the coupling capacitance. Not built.
+     - Not built (pending, dr33-trip-select).
+   * - DR-34
+     - At ss the stage tails sit in triode and start-up takes about 13 ns.
+     - high
+     - Tails that stand aside at ss and limit near 2.5 uA at tt; a park state that does not discharge a. Not built.
+     - Not built (pending, dr34-tail-bias); autozero_startup stays unmet (DR-13).
+   * - DR-35
+     - The trip step lifts the floating bitline above vdd and the precharge device conducts back into vdd.
+     - medium
+     - Land the step while precharge still holds rbl. Not built; one attempt held precharge through the step and was not kept (doc/failures.md).
+     - Not built (pending, dr35-step-under-precharge).
+   * - DR-36
+     - window_leakage counts the first stage's kickback, which reverses at the trip.
+     - medium
+     - A row that measures the margin lost to leakage and backflow, from trips landed early and late in the window. Not built.
+     - Not built (pending, dr36-leakage-margin); window_leakage stays unmet (case 4 above).
+   * - DR-37
+     - The two stages auto-zero at different levels, so the regeneration device's threshold moves with corner.
+     - medium
+     - Stages with matched auto-zero levels, or a regeneration device that does not rest on their difference. Not built.
+     - Not built (pending, dr37-autozero-levels).
+   * - DR-38
+     - The auto-zero switches have no overdrive at ss, and the fast trip leans on S1P's injection.
+     - medium
+     - Switches and injection sized together with DR-34's bias. Not built.
+     - Not built (pending, dr38-switch-overdrive).
+   * - DR-39
+     - Documents quoted a resized column on a branch that the repository does not hold.
+     - medium
+     - Documents quote only what main holds; the resize stands in doc/failures.md as an attempt that was not kept.
+     - Reading of the README, the datasheet, this file and signoff/pending: no figure of the resize is given as a result.
+   * - DR-40
+     - Documents disagreed with each other and with the runs, an empty make target passed, a comment gave the wrong reference current, and the layout picture did not name its generator.
+     - low
+     - One run named for each figure, stale text removed, the empty hold-high target removed, the comment corrected, the picture's generator named.
+     - Reading of the README, the datasheet, this file, signoff/pending and the phase block's comments; `make hold-high` now stops with no rule.
+   * - DR-41
+     - Landing the trip step under precharge moves the end of precharge after the step, so RWL and the end of precharge can race at the far column.
+     - high
+     - Order at the rising edge: release, step, end of precharge, RWL gated on the later of the two at the far column; the disturb benches arm at the end of precharge. Not built.
+     - Not built (pending, dr41-rising-edge-order).
+   * - DR-42
+     - The drawn phase lines switch about 100 fF a column in every read, about 2.3 pJ for 16 columns.
+     - high
+     - An energy budget line for the drawn phase lines from the extraction, aimed at about 60 fC a column. Not built.
+     - Not built (pending, dr42-line-energy). The energy bench counts two reads in each mode, each with its own auto-zero: 4.72 / 4.91 pJ (fast / robust) on the schematic column and 8.44 / 8.39 pJ on the extracted one, over reads that return wrong data, with the line charge not given apart (README).
+   * - DR-43
+     - The one-column decks load the bias and phase lines with less than the macro's drawn lines.
+     - high
+     - One include generated from the extraction with the other 15 columns' line loads, used by every one-column deck. Not built.
+     - Not built (pending, dr43-line-load-include).
+   * - DR-44
+     - The planted fault robust_step_on_vss patches the sense amplifier's schematic, which no simulation reaches once santrip.toml names the column's layout.
+     - high
+     - Plant the circuit fault where the sign-off still simulates it. Not built; santrip.toml does not yet name the column's layout, so the fault is still caught (README).
+     - Not built (pending, dr44-fault-placement).
+   * - DR-45
+     - The wall-time limit gates nothing while the CPU budget is missed.
+     - medium
+     - The CPU budget stays on the pending list with its figure; each change records CPU minutes from /usr/bin/time.
+     - Open (pending, cpu-budget); the README's time table is from a clean-clone run.

@@ -12,6 +12,7 @@ MASK = (1 << BITS) - 1
 KINDS = ("write", "read", "idle")
 VARIANTS = ("plain", "alternate", "energy", "access", "disturb")
 CHECKERBOARD = (0xAAAA, 0x5555)
+ENERGY_READS = 2
 DIGITAL_PREFIX = "d_"
 VECTOR_FILE = "pins.vec"
 
@@ -72,11 +73,19 @@ def operations(mode=0, variant="plain"):
     steps += [("idle", 0, 0, 0, True, "reset")] * 2
     steps.append(("write", 0, MASK, 1, True, "reset"))
 
-    # Energy runs read the two checkerboard words in turn
+    # Energy runs read the two checkerboard words in turn, fast mode first.
+    # The bench counts ENERGY_READS reads of each mode, each with the low
+    # phase after it, which is the auto-zero of the next read. A lead-in
+    # read and one read after each mode's count make every counted read
+    # follow a read of the other word and carry an auto-zero of its mode.
     if variant == "energy":
         steps += [("write", address, CHECKERBOARD[address], 1, False, "checkerboard") for address in (0, 1)]
-        steps += [("read", address % 2, CHECKERBOARD[address % 2], 1, False, "energy") for address in range(4)]
-        return [Operation(cycle, *step[:2], step[2], mode, *step[3:]) for cycle, step in enumerate(steps)]
+        reads = [(0, "lead-in")] + [(0, "energy")] * ENERGY_READS + [(0, "after")]
+        reads += [(1, "energy")] * ENERGY_READS + [(1, "after")]
+        steps += [("read", (index + 1) % 2, CHECKERBOARD[(index + 1) % 2], 1, False, step)
+                  for index, (_, step) in enumerate(reads)]
+        modes = [mode] * (len(steps) - len(reads)) + [read_mode for read_mode, _ in reads]
+        return [Operation(cycle, *step[:2], step[2], modes[cycle], *step[3:]) for cycle, step in enumerate(steps)]
 
     # Disturb runs read a word of ones four times in robust mode
     if variant == "disturb":
@@ -120,6 +129,20 @@ def operations(mode=0, variant="plain"):
             reads[step] = reads.get(step, 0) + 1
         result.append(Operation(cycle, kind, address, word, cycle_mode, enable, reset, step))
     return result
+
+
+def energy_windows(timing=None):
+    """Return {mode: (start ns, end ns)}, the window of the energy bench's counted reads in each mode.
+
+    A window runs from the rising edge of the first counted read to the
+    rising edge after the last one.
+    """
+    timing = timing or Timing()
+    windows = {}
+    for read_mode in (0, 1):
+        cycles = [op.cycle for op in operations(0, "energy") if op.step == "energy" and op.mode == read_mode]
+        windows[read_mode] = (timing.rise(cycles[0]), timing.rise(cycles[-1] + 1))
+    return windows
 
 
 def _check_operations(ops):

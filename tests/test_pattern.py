@@ -157,6 +157,33 @@ def test_alternate_variant_alternates_reads(mode):
     assert board == {(m, w) for m in (0, 1) for w in (0xAAAA, 0x5555)}
 
 
+def test_energy_variant_gives_each_counted_read_its_auto_zero():
+    ops = pattern.operations(0, "energy")
+    timing = pattern.Timing()
+    windows = pattern.energy_windows(timing)
+    for mode in (0, 1):
+        counted = [op for op in ops if op.step == "energy" and op.mode == mode]
+        assert len(counted) == pattern.ENERGY_READS
+        assert [op.cycle for op in counted] == list(range(counted[0].cycle, counted[0].cycle + pattern.ENERGY_READS))
+        assert windows[mode] == (timing.rise(counted[0].cycle), timing.rise(counted[-1].cycle + 1))
+        for op in counted:
+            before, after = ops[op.cycle - 1], ops[op.cycle + 1]
+            # The read before holds the other word, so every bit of DOUT moves
+            assert (before.kind, before.word) == ("read", op.word ^ 0xFFFF)
+            # The low phase after the read is the auto-zero of a read in the same mode
+            assert (after.kind, after.enable, after.mode) == ("read", 1, mode)
+        assert {op.word for op in counted} == set(pattern.CHECKERBOARD)
+
+
+def test_energy_deck_integrates_over_the_pattern_windows():
+    deck = (ROOT / "benches/energy.sp").read_text()
+    windows = pattern.energy_windows()
+    for mode, name in ((0, "fast"), (1, "robust")):
+        spans = set(re.findall(rf"^meas tran q_\w+_{name} integ i\(\w+\) from=([0-9.]+)n to=([0-9.]+)n$", deck, re.M))
+        assert spans == {tuple(f"{edge:g}" for edge in windows[mode])}, name
+        assert len(re.findall(rf"^let {name}_\w+_pj = -1e12\*q_\w+_{name}\*supply/{pattern.ENERGY_READS}$", deck, re.M)) == 3
+
+
 def test_bad_arguments_fail():
     with pytest.raises(ValueError, match="mode"):
         pattern.operations(2)

@@ -25,7 +25,7 @@ Santrip is a 16-word by 16-bit SRAM macro on IHP SG13G2 (sg13_lv devices, one su
 
 ## Results
 
-Every figure below is from the schematic (transistor-level SPICE) or from the model, as marked, and names the run that made it; the drawn column's own figures, extracted, are under Column layout. `signoff run` means the whole sign-off of signoff/santrip.toml in the last clean-clone `.ci/run`, of 2026-12-22 on commit bcf4819, which used the fast integration settings and ended SIGNOFF OPEN (every failure on the pending list) after SIGNOFF PASS for signoff/column.toml; `signoff sim BENCH` means that bench alone at the corners named, run on 2026-12-22 on the same circuits.
+Every figure below is from the schematic (transistor-level SPICE) or from the model, as marked, and names the run that made it; the drawn column's own figures, extracted, are under Column layout. `signoff run` means the whole sign-off of signoff/santrip.toml in the last clean-clone `.ci/run`, of 2026-12-22 on commit bcf4819, which used the fast integration settings and ended SIGNOFF OPEN (every failure on the pending list) after SIGNOFF PASS for signoff/column.toml; `signoff sim BENCH` means that bench alone at the corners named, run on 2026-12-22 on the same circuits, or on 2026-12-23 where that date is given (the circuits have not changed since commit bcf4819; the energy bench's window has).
 
 The macro's benches run on the schematic column, which carries no wire load on its read and write bitlines since the drawn column replaced the 8 fF estimates; the extraction gives 15.8 fF on the read bitline. Figures that depend on the bitline (the disturb step, the window droop, the trip spread at ss) moved against the previous run for that reason: the disturb step rose from 121 to 135 mV to 160 to 184 mV, and the robust trip spread at ss from 6.80 to 10.63 mV.
 
@@ -39,15 +39,15 @@ The macro's benches run on the schematic column, which carries no wire load on i
 | disturb_robust | 0 flips | 0 flips at every corner | schematic, `signoff run` |
 | disturb_step, disturb_judged (own rows) | at least 120 mV, at least 3 reads | 160.1 mV (ff) to 184.4 mV (ss); 3 reads judged at every corner | same run |
 | window_leakage (own row) | at most 10 mV | 51.5 mV (tt) to 116.3 mV (ff), unmet: the figure counts the first stage's kickback and the precharge device's backflow, three attempts in doc/failures.md | same run |
-| trip_robust_floor (own row) | at least 202 mV at 1.0 V | 221.1 mV (ff) to 263.2 mV (ss) | schematic, `signoff run` |
+| trip_robust_floor (own row) | at least 202 mV at 1.0 V, with the trip bench's 0.5 uA bitline ramp | 221.1 mV (ff) to 263.2 mV (ss); a slower droop trips lower (below the trip table) | schematic, `signoff run` |
 | trip_history_shift (own row) | at most 1 mV | 0.006 mV (fs) to 0.36 mV (ff) | schematic, `signoff run`, trip_history deck without mismatch |
 | trip_sigma_fast | 12 mV | 3.67 mV (tt), 4.87 mV (ss) | schematic, `signoff run`, 30 fixed-seed samples at 1.0 V, -40 C |
 | trip_sigma_robust | 12 mV | 3.96 mV (tt), 10.63 mV (ss) | same runs |
-| read_energy | 4 pJ | 4.35 pJ, unmet (sequencer 0.37, sense amplifiers and phase block 3.17, rest 0.80) | schematic, `signoff run` at tt |
-| standby_current | 50 uA | 8.50 uA | schematic, `signoff run` at ff |
+| read_energy | 4 pJ | fast mode 4.72 pJ (sequencer 0.40, sense amplifiers and phase block 3.70, rest 0.62), robust mode 4.91 pJ (0.40, 3.89, 0.61), unmet in both; two reads of each mode, each with its own auto-zero low phase | schematic, `signoff sim energy --corner tt` of 2026-12-23 |
+| standby_current | 50 uA | 8.50 uA with EN low and CLK stopped; 17.64 uA with EN low and CLK running at 50 MHz | schematic, `signoff run` at ff; the running clock from a copy of the standby deck (below) |
 | autozero_phase_margin | 45 deg | 69.6 deg (ss) to 96.3 deg (ff) | schematic, `signoff run` |
 | autozero_startup | 5 ns | 4.12 ns (ff) to 13.36 ns (ss), unmet at four corners | schematic, `signoff run` |
-| model_access | 15% | 7.2% to 15.8%, unmet at sf (15.8%) and tt (15.3%), -40 C | model against schematic, `signoff run`, every corner at -40 and 125 C |
+| model_access | 15% | 7.2% to 15.8%, unmet at sf (15.8%) and tt (15.3%), -40 C | model against the access bench on the schematic column, `signoff run`, every corner at -40 and 125 C; the comparison with the extracted column is not made while that column does not read in the macro (Column layout) |
 | model_error_rate (stretch) | 1e-6 | at most 2.7e-57 (ff, 125 C); below the range of a double, printed as 0, at ss, -40 C | model, same runs |
 | sequencer_bench | 0 failures | 0 | RTL in Icarus, `signoff run` |
 | sequencer_reset | 0 unknown | 0 | RTL in Icarus, `signoff run` |
@@ -56,7 +56,7 @@ The macro's benches run on the schematic column, which carries no wire load on i
 | robust_step_on_vss (planted fault) | caught | caught by trip_robust_floor | `signoff run` |
 | mode_on_rising_edge (planted fault) | caught | caught by sequencer_bench | `signoff run` |
 
-The trip point without mismatch, from `make trip-corners` on 2026-12-22 on commit bcf4819 (schematic, each corner at its own temperature):
+The trip point without mismatch, from `make trip-corners` on 2026-12-22 on commit bcf4819 (schematic, each corner at its own temperature), with the trip bench's bitline ramp of 0.5 uA on the read bitline (about 11 mV/ns):
 
 | Corner | Fast at 1.0 V | Robust at 1.0 V | Fast at 1.32 V | Robust at 1.32 V |
 |---|---|---|---|---|
@@ -66,7 +66,13 @@ The trip point without mismatch, from `make trip-corners` on 2026-12-22 on commi
 | sf, -40 C | 152.0 mV | 250.9 mV | 167.0 mV | 297.7 mV |
 | fs, 125 C | 136.2 mV | 232.6 mV | 153.4 mV | 279.4 mV |
 
-At 1.0 V the fast trip lies inside the plan's window of 125 to 170 mV at every corner and the robust trip is at least 202 mV everywhere. The fast window is the plan's, not a row of the specification.
+At 1.0 V and with this ramp the fast trip lies inside the plan's window of 125 to 170 mV at every corner and the robust trip is at least 202 mV everywhere. The fast window is the plan's, not a row of the specification.
+
+The table and trip_robust_floor hold at this ramp only: a slower droop trips lower. At ff, 1.0 V, 125 C the same column trips at 130.2 / 221.2 mV (fast / robust) with 0.5 uA, 117.2 / 203.8 mV with 0.3 uA and 104.6 / 183.8 mV with 0.15 uA, under the 202 mV floor (`signoff sim trip --corner ff --samples 0 --at vdd=1.0` on copies of the trip deck with the ramp changed and both high phases stretched from 20 to 80 ns so that the slow ramps reach the trips; 2026-12-23, schematic; the copies were not kept). The disturbance rows, whose step falls in 2 ns, are not affected.
+
+The energy bench (benches/energy.sp) reads the two checkerboard words in turn, first in fast mode and then in robust mode, and integrates each supply over two reads of each mode, one of each word, from a rising edge to the rising edge after the second read. Each counted read thus carries the low phase after it, which restores its bitlines and auto-zeroes the next read in the same mode; a lead-in read and one read after each count make every counted read follow a read of the other word. read_pj is the larger of the two modes. The earlier window counted four fast reads from 110 to 190 ns, but EN was already low at the falling edge at 180 ns, so the four reads carried only three auto-zero phases and robust mode was not run; it gave 4.35 pJ in the clean-clone run of commit bcf4819.
+
+The standby bench holds EN low with CLK stopped. A running clock adds current: with EN low and CLK at 50 MHz the macro with the gate-level sequencer draws 17.64 uA at ff, 1.32 V, 125 C, 11.01 uA of it in the sequencer against 1.88 uA with CLK stopped, and the 50 uA limit holds (`signoff sim standby --corner ff` on a copy of the standby deck with a 50 MHz clock, 2026-12-23, schematic; the copy was not kept).
 
 Other runs of 2026-12-22 that no row gates: the sense amplifier's charge per phase (`make sa-charge`, table in doc/failures.md), and the crossing corners (`make crossings`, doc/crossings.md).
 
@@ -77,6 +83,8 @@ Every row that is not met, and every part not built yet, is listed in signoff/pe
 One column (16 bit cells, the read-bitline precharge, and the sense amplifier with its output latch and DOUT driver) is drawn by layout/santrip_column.tcl in Magic from the kit's device generators; `make layout` writes build/layout/santrip_column.gds. The bit cells sit at a 3.1 um pitch with the read bitline in metal 4 between a vdd and a vss shield. The ten 2 um by 2 um MIM units of the amplifier (five coupling units, the two step pairs and the interstage capacitor) form one array beside the first stage, with the top plates on node a for the coupling units, on the middle node for both units of each step pair (whose wiring divides the step) and on b for the interstage unit, and the two inverter stages are drawn alike.
 
 ![Column layout](doc/column_layout.png)
+
+The picture is generated by doc/column_layout.py (KLayout's Python, with the kit's layer colours) from build/layout/santrip_column.gds: `$PYTHON_EXE doc/column_layout.py` after `make layout`.
 
 signoff/column.toml signs the drawn column off on its own. The column bench (benches/column_disturb.sp) drives the extracted column and the schematic phase block through kit cells for the clock, enable, mode, read enable, window and wordlines, holds the window open for the whole high phase, and steps the read bitline down early, midway and late in the armed window of three robust reads of ones.
 
@@ -92,22 +100,21 @@ signoff/column.toml signs the drawn column off on its own. The column bench (ben
 
 `make coupling` lists the read bitline's coupling from the extraction: 15.8 fF of wiring, 40.0% of it to vss and 9.9% to vdd, 16.4% to the amplifier's input node a (in parallel with the coupling units), and every other net under 1.6% (DR-11).
 
-The macro's benches still run on the schematic column, which no longer carries the 8 fF wire-load estimates of rbl, wbl and wblb that the drawing replaced; the extraction gives 15.8 fF on rbl. The extracted column changes the figures as follows. The schematic figures are from `signoff run`, the extracted ones from `signoff sim` of each bench on a copy of signoff/santrip.toml with the column's layout key, on 2026-12-22 on the layout of commit bcf4819:
+The macro's benches still run on the schematic column, which no longer carries the 8 fF wire-load estimates of rbl, wbl and wblb that the drawing replaced; the extraction gives 15.8 fF on rbl. With the drawn column extracted in its place, the macro does not work. The schematic figures are from `signoff run` (clean-clone run of commit bcf4819); the extracted ones are from `signoff sim` of each bench on a copy of signoff/santrip.toml with the column's layout added (`[[cell]]` with name "santrip_column" and layout "build/layout/santrip_column.gds"), on the layout that main holds, which has not changed since commit bcf4819: the trips and the disturb bench on 2026-12-22, the others on 2026-12-23.
 
-The last column, "extracted, resized", is the fourth attempt, kept on the branch column-resize: `signoff run signoff/santrip.toml` of its commit 0670b1a on 2026-12-23 (not a clean clone) with the column's layout key.
+| Figure | Schematic | Extracted |
+|---|---|---|
+| Trip at 1.0 V, fast / robust, ff | 130.2 / 221.1 mV | 119.6 / 197.8 mV |
+| Trip at 1.0 V, fast / robust, ss | 166.5 / 263.2 mV | fast not reached / 264.1 mV |
+| Trip at 1.0 V, fast / robust, tt | 144.4 / 243.5 mV | 141.2 / 230.8 mV |
+| Fast access at 1.0 V, ss, -40 C | 4.40 ns | 8.60 ns (robust 9.45 ns) |
+| Fast access at 1.0 V, tt, ff, sf and fs at -40 and 125 C, and ss at 125 C | met: 2.69 to 4.40 ns over every corner | fails: a read of 1 after a read of 0 does not reach DOUT before the next rising edge |
+| disturb_robust | 0 flips under 160 to 184 mV steps | 3 flips at ff under 96 mV steps |
+| function_fast, tt | 0 errors | fails: a read of 1 after a read of 0 returns 0. After the first read no DOUT bit rises again: DOUT holds that word, 0xAAAA, for five reads and then reads 0x0000 (264 of 544 bits wrong, 248 of the 512 of the checkerboard and inverse reads) |
+| function_robust, tt | 0 errors | fails the same way: DOUT holds 0xAAAA for 22 reads and then reads 0x0000 (272 of 544 bits wrong, 256 of 512 in the checkerboard and inverse reads) |
+| Read energy, tt, fast / robust | 4.72 / 4.91 pJ | 8.44 / 8.39 pJ (sense amplifiers and phase block 7.09 / 7.03 pJ), over reads that return wrong data |
 
-| Figure | Schematic | Extracted | Extracted, resized |
-|---|---|---|---|
-| Trip at 1.0 V, fast / robust, ff | 130.2 / 221.1 mV | 119.6 / 197.8 mV | 124.5 / 201.9 mV |
-| Trip at 1.0 V, fast / robust, ss | 166.5 / 263.2 mV | fast not reached / 264.1 mV | 170.4 / 247.8 mV |
-| Trip at 1.0 V, fast / robust, tt | 144.4 / 243.5 mV | 141.2 / 230.8 mV | 137.4 / 224.9 mV |
-| Fast access, ss, 1.0 V, -40 C | 4.40 ns | 8.60 ns | 5.47 ns |
-| Fast access, tt, 1.0 V, -40 and 125 C | 3.70 and 3.29 ns | no value: a read of 1 does not resolve inside the window | 5.07 and 3.99 ns |
-| disturb_robust | 0 flips under 160 to 184 mV steps | 3 flips at ff under 96 mV steps | 1 flip at tt and at sf under 139 mV steps |
-| function_fast | 0 errors | not run | 264 to 272 errors at every corner: DOUT reads 0 after the first read |
-| Read energy, tt | 4.35 pJ | 7.95 pJ (sense amplifiers and phase block 6.35 pJ) | no value: the energy deck stopped at 3.35 ns |
-
-These misses keep the extracted column out of the macro's sign-off; the four attempts and their figures are in doc/failures.md and the item in signoff/pending (extracted-column).
+These misses keep the extracted column out of the macro's sign-off; the four attempts are in doc/failures.md, where the fourth, a resize of the amplifier and a redraw of the column, is recorded as an attempt that was not kept, and the item is in signoff/pending (extracted-column).
 
 The model and stability benches read either form of the column, the schematic's or the flat one that Magic extracts (santrip/netlist.py names its inner nodes, xsa_a for xsa.a), and stop before any simulation if a node or switch they need is missing.
 
@@ -208,6 +215,7 @@ CPU time of each bench in the last clean-clone `.ci/run` (2026-12-23, commit 6ba
 | function_robust | 5 | 119.2 | 25.6 min |
 | model | 10 | 23.8 | 2.7 min |
 | access | 10 | 9.0 | 1.1 min |
-| every other bench of both configurations (trip with 30 samples at tt and ss and one run at each corner, trip_history, startup, stability, disturb, energy, standby, the sequencer checks, the column's DRC, LVS, extraction and column_disturb), the planted faults, pytest and the build | | 33.4, the rest of the whole run | |
+| energy, with two reads of each mode since the run above; not in that run | 1 | 11.0 | 11.0 min, `signoff sim energy --corner tt` under /usr/bin/time on 2026-12-23 (user time, up to five simulations on 8 cores) |
+| every other bench of both configurations (trip with 30 samples at tt and ss and one run at each corner, trip_history, startup, stability, disturb, energy with the earlier window, standby, the sequencer checks, the column's DRC, LVS, extraction and column_disturb), the planted faults, pytest and the build | | 33.4, the rest of the whole run | |
 
 The whole `.ci/run` took 48.0 minutes of wall time and 309 CPU minutes (user and system time of the run), and printed the same verdicts and row figures as the run of commit bcf4819 that the Results table quotes. A further clean-clone run, of commit 0c9d7a2, which changed only documents, gave the same verdicts in 53.1 minutes and 343 CPU minutes on a busier machine, with function runs of up to 28.2 CPU minutes. The sign-off must fit 200 CPU minutes with no run over 20, and it does not: every function run takes 23 to 26 CPU minutes, and on a 2-core machine the run would take about two and a half hours. The budget stays open in signoff/pending (cpu-budget), with the attempts on the integration settings in doc/failures.md. On the extracted column a function run took 41 to 48 CPU minutes on a machine with up to 14 simulations on 8 cores (doc/failures.md). The model bench halved (40.8 to 21.7 CPU minutes) when its trip and ramp decks got a step limit of 0.1 ns and 50 ps. `make test` starts one job for each core (`nproc`).

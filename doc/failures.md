@@ -44,6 +44,10 @@ The redesign's deck is benches/sa_charge.sp (`make sa-charge`). The first cut's 
 
 After the precharge change of the start-up entry below (precharge from the window close while park holds node a at vss), the energy bench at tt gave 4.28 pJ (sequencer 0.37, sense amplifiers and phase block 2.96, rest 0.94 pJ; `signoff sim energy --corner tt`, schematic), so the row is unmet again and stays in signoff/pending. The likely cause, not yet confirmed by a run, is that node a is now pulled to vss in every cycle and auto-zero must lift it back to mid-rail through the coupling capacitor. A park that cuts the tails instead of moving node a is the next step.
 
+## Energy window gave four reads three auto-zero phases
+The energy bench integrated four fast reads from the rising edge at 110 ns to the one at 190 ns. EN went low after the last read, so the sequencer saw it low at the falling edge at 180 ns and the last low phase of the window was standby: the four reads carried three auto-zero phases, and robust mode was not run. That window gave 4.35 pJ (clean-clone run of commit bcf4819), and the attempts of the entry above were all made with it.
+The pattern now reads both checkerboard words in turn, in fast and then in robust mode, with a lead-in read and one read after each mode's count, and the bench integrates two reads of each mode, each with the low phase after it, which is the auto-zero of the next read in the same mode. At tt it gives 4.72 pJ in fast mode and 4.91 pJ in robust mode, so the row stays unmet (`signoff sim energy --corner tt`, 2026-12-23, schematic, 11.0 CPU minutes). The same bench counting four reads of each mode gave 4.72 and 4.91 pJ within 0.03% in 14.5 CPU minutes (ENERGY_READS = 4 in santrip/pattern.py and windows of 130 to 210 ns and 230 to 310 ns in the deck; that version was not kept), so two reads, one period of the checkerboard, are kept.
+
 ## Energy bench lost convergence after the row-decoder update
 With the final row decoder the energy bench stopped at tt with "timestep too small" on the reset pin of the gate-level sequencer, 31 ns into the run, at reltol=1e-3.
 The energy deck now runs at reltol=1e-4, which costs about 7 CPU minutes and gives 5.60 pJ.
@@ -115,15 +119,15 @@ Three layout attempts followed, each checked with `signoff sim signoff/column.to
 1. Top plates moved to the high-impedance side of each unit, the devices on a gathered under the array, the array lowered by 2.2 um: a 9.7 fF, mf 3.2 fF, mr 3.3 fF; column_disturb 0 flips at every corner. Trips (fast/robust) tt 141/224, ff 119/190, fs 131/211, sf 151/235 mV; at ss the fast trip was not reached.
 2. Both units of each pair turned with the top plate on the middle node, the middle nodes dropped straight onto their discharge devices, and the rbl shields moved off the bitline: mf 2.4 fF, mr 2.6 fF, rbl 15.8 fF. Trips tt 141/231, ff 120/198, fs 131/218, sf 152/241, ss not reached/264 mV, against 130/221 at ff and 167/263 at ss on the schematic. Node a now couples 2.6 fF to rbl, in parallel with the coupling units, which lowers the ff trips.
 3. At ss, edits of the extracted netlist (not kept) showed that the bitline wiring (16 to 19 fF) halves the trip ramp's slope and the extracted amplifier is slower than the schematic: removing 3.3 fF of rbl wiring brings the fast trip into the ramp at 181 mV, which is above the window. Removing single couplings around b, x and y did not.
-With the second layout in the macro's critical path (`signoff sim access` at tt and ss and `signoff sim disturb` at ff and ss on a copy of signoff/santrip.toml with the column's layout key, extracted), a read of 1 after a read of 0 never reached DOUT at tt (-40 and 125 C) and at ss, 125 C: after the fast step, x and y stay within 0.2 V of mid-rail until the read window closes. At ss, -40 C fast access took 8.6 ns, and the disturb bench flipped 3 reads at ff with steps of 96 mV.
+With the second layout in the macro's critical path (`signoff sim access` at tt and ss and `signoff sim disturb` at ff and ss on a copy of signoff/santrip.toml with the column's layout key, extracted), a read of 1 after a read of 0 never reached DOUT at tt (-40 and 125 C) and at ss, 125 C: after the fast step, x and y stay within 0.2 V of mid-rail until the read window closes. At ss, -40 C fast access took 8.6 ns, and the disturb bench flipped 3 reads at ff with steps of 96 mV. The whole macro on this layout fails too: at tt, 1.2 V, after the first read no DOUT bit rises again, so a read of 1 after a read of 0 returns 0 (248 of the 512 bits of the checkerboard and inverse reads wrong in fast mode, 256 in robust mode), and the access bench at 1.0 V reads no 1 after a 0 at any corner but ss, -40 C (`signoff sim` of function_fast, function_robust and access on the copy, 2026-12-23; README, Column layout).
 The drawn column stays in the column sign-off, and the macro's benches stay on the schematic column until the amplifier is resized for the drawn parasitics (a larger step charge from the unit array and a faster second stage are the next steps). The extracted trips are in signoff/pending (extracted-column).
 
 ## Column bench step too small on the drawn bitline
 The column bench's coupling capacitor was first sized on the schematic column (4 fF, 119 to 135 mV). On the extracted column it gave 94.8 mV at tt and 91.5 mV at ff, because the drawn bitline carries 16 to 18 fF of wiring that the schematic no longer had, so column_disturb_step failed. The capacitor is now 5.6 fF, which gives 131.0 mV (ff) to 152.5 mV (ss) on the drawn bitline in the clean-clone run of commit bcf4819.
 
 ## Drawn column resized for its wiring, and the macro on the extracted column
-A fourth attempt resized the amplifier and redrew the column for its wiring, and named the column's layout in signoff/santrip.toml, so that the macro's benches ran on the extracted column. It is kept on the branch column-resize (commit 0670b1a), whose doc/failures.md holds its steps. The channel was reordered so that the output nets sit at the bottom and a, b, x and y at the top with an empty slot between the stages, the devices of o were gathered, and the y gates went up in metal 2: the wiring on o fell from 24.7 to 7.8 fF and on y from 13.0 to 11.3 fF, while a (11.2 fF), x (7.8 fF) and b (8.0 fF) hardly moved. Both tails were doubled (5 uA each at tt), XO3 and XO4 went to 0.9 um and S1P to 2.5 um, the trip bench's ramp to 0.52 uA (11 mV/ns on the drawn bitline) and the disturb bench's capacitor to 5.6 fF, as in the column bench. signoff/column.toml still ended SIGNOFF PASS.
-`signoff run signoff/santrip.toml` on that commit (not a clean clone, stopped before the last two function runs, extracted column) gave:
+A fourth attempt resized the amplifier and redrew the column for its wiring, and named the column's layout in signoff/santrip.toml, so that the macro's benches ran on the extracted column. It was not kept: it stood on a branch (column-resize, commit 0670b1a) that the repository no longer holds, so neither its cells, its layout script nor its runs can be rebuilt, and main keeps the second layout above with the amplifier sizes before the resize. The figures below are those recorded from it. The channel was reordered so that the output nets sit at the bottom and a, b, x and y at the top with an empty slot between the stages, the devices of o were gathered, and the y gates went up in metal 2: the wiring on o fell from 24.7 to 7.8 fF and on y from 13.0 to 11.3 fF, while a (11.2 fF), x (7.8 fF) and b (8.0 fF) hardly moved. Both tails were doubled (5 uA each at tt), XO3 and XO4 went to 0.9 um and S1P to 2.5 um, the trip bench's ramp to 0.52 uA (11 mV/ns on the drawn bitline) and the disturb bench's capacitor to 5.6 fF, as in the column bench. signoff/column.toml still ended SIGNOFF PASS.
+`signoff run signoff/santrip.toml` on that commit (2026-12-23, not a clean clone, stopped before the last two function runs, extracted column) gave:
 
 | Bench | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
@@ -136,5 +140,5 @@ A fourth attempt resized the amplifier and redrew the column for its wiring, and
 | model_access at -40 / 125 C (%) | 6.77 / 6.87 | no value / 2.83 | 8.57 / 5.78 | 5.01 / 3.98 | 8.59 / 8.21 |
 
 Access now meets its limits at every corner, but the whole macro fails: in every function run DOUT reads 1 until the first read and 0 on every read after it, so each stored 1 is an error, while the critical-path access bench, which sets the cells by initial condition and drives the phase lines of the other columns with lumped loads, reads both values. The cause was not found in this attempt. The flips at tt and sf are the reads whose step comes 0.3 ns after the auto-zero release. The trips miss the fast window by 0.5 mV at ff and 0.4 mV at ss and the robust floor by 0.1 mV at ff, and at ss 14 of 30 mismatch samples did not reach the fast trip. The standby bench stopped on its initial conditions, because signoff renames xcol.xsa.a for the flat column but not the deeper xmac.xcol0.xsa.a, and the energy bench stopped at 3.35 ns with a time step too small on clk. Each function run took 41 to 48 minutes of CPU on a machine with up to 14 simulations on 8 cores, about twice the schematic's.
-The macro's sign-off therefore stays on the schematic column, with the sizes of the third attempt. The next steps are the whole-macro read of 1 on the extracted column (from the function deck with the amplifier nodes of one column saved), a second interstage unit, which moved the nominal trips of an edited extracted netlist to 129.2 / 209.4 mV at ff and 168.9 / 255.8 mV at ss, and bench initial conditions that name the flat column's nodes.
+The macro's sign-off therefore stays on the schematic column; with the second layout in its place, the whole macro also fails (entry above). The next steps are the whole-macro read of 1 on the extracted column (from the function deck with the amplifier nodes of one column saved), a second interstage unit, which moved the nominal trips of an edited extracted netlist to 129.2 / 209.4 mV at ff and 168.9 / 255.8 mV at ss, and bench initial conditions that name the flat column's nodes.
 
