@@ -207,15 +207,15 @@ The read data did not change in any run that finished: every run above with 0 er
 
 ## Simulation time
 
-CPU time of each bench in the last clean-clone `.ci/run` (2026-12-23, commit 6babdac, 8 cores, empty HOME, fast settings), summed from ngspice's analysis times and the model's own timing lines; eight function runs ran at once:
+CPU time of each bench in the last clean-clone `.ci/run` (2026-12-24, commit e07ab15, 8 cores, empty HOME, fast settings), summed from ngspice's analysis times and the model's own timing lines; eight function runs ran at once:
 
 | Bench | Runs | CPU minutes in all | Slowest run |
 |---|---|---|---|
-| function_fast | 5 | 123.6 | 25.5 min |
-| function_robust | 5 | 119.2 | 25.6 min |
-| model | 10 | 23.8 | 2.7 min |
-| access | 10 | 9.0 | 1.1 min |
-| energy, with two reads of each mode since the run above; not in that run | 1 | 11.0 | 11.0 min, `signoff sim energy --corner tt` under /usr/bin/time on 2026-12-23 (user time, up to five simulations on 8 cores) |
-| every other bench of both configurations (trip with 30 samples at tt and ss and one run at each corner, trip_history, startup, stability, disturb, energy with the earlier window, standby, the sequencer checks, the column's DRC, LVS, extraction and column_disturb), the planted faults, pytest and the build | | 33.4, the rest of the whole run | |
+| function_fast | 5 | 124.4 | 26.0 min |
+| function_robust | 5 | 120.6 | 25.7 min |
+| model | 10 | 24.4 | 2.6 min |
+| access | 10 | 10.2 | 1.2 min |
+| energy | 1 | 11.0 | 11.0 min: the deck prints no analysis time, so this is its user time under /usr/bin/time in `signoff sim energy --corner tt` of 2026-12-23 with up to five simulations on 8 cores; in the run above it took 10.4 minutes of wall time |
+| every other bench of both configurations (trip with 30 samples at tt and ss and one run at each corner, trip_history, startup, stability, disturb, standby, the sequencer checks, the column's DRC, LVS, extraction and column_disturb), the planted faults, pytest and the build | | about 21, the rest of the whole run | |
 
-The whole `.ci/run` took 48.0 minutes of wall time and 309 CPU minutes (user and system time of the run), and printed the same verdicts and row figures as the run of commit bcf4819 that the Results table quotes. A further clean-clone run, of commit 0c9d7a2, which changed only documents, gave the same verdicts in 53.1 minutes and 343 CPU minutes on a busier machine, with function runs of up to 28.2 CPU minutes. The sign-off must fit 200 CPU minutes with no run over 20, and it does not: every function run takes 23 to 26 CPU minutes, and on a 2-core machine the run would take about two and a half hours. The budget stays open in signoff/pending (cpu-budget), with the attempts on the integration settings in doc/failures.md. On the extracted column a function run took 41 to 48 CPU minutes on a machine with up to 14 simulations on 8 cores (doc/failures.md). The model bench halved (40.8 to 21.7 CPU minutes) when its trip and ramp decks got a step limit of 0.1 ns and 50 ps. `make test` starts one job for each core (`nproc`).
+The whole `.ci/run` took 49.0 minutes of wall time and 311 CPU minutes (user and system time of the run), and printed the same verdicts as the run of commit bcf4819 that the Results table quotes. Its row figures agree with that table to the digits it gives, except read_energy, whose bench changed (4.91 pJ, the robust mode), and the phase margin at ff (96.2 against 96.3 deg); the column's figures agree with its table. The two clean-clone runs before it took 309 CPU minutes (commit 6babdac, 48.0 minutes) and 343 (commit 0c9d7a2, 53.1 minutes on a busier machine). The sign-off must fit 200 CPU minutes with no run over 20, and it does not: every function run took 20.9 to 26.0 CPU minutes in this run, and on a 2-core machine the run would take about two and a half hours. The budget stays open in signoff/pending (cpu-budget), with the attempts on the integration settings in doc/failures.md. On the extracted column of the landed layout a function run took 26.6 (fast) and 27.4 (robust) CPU minutes at tt (`signoff sim` on 2026-12-23 under /usr/bin/time, up to seven simulations on 8 cores). The model bench halved (40.8 to 21.7 CPU minutes) when its trip and ramp decks got a step limit of 0.1 ns and 50 ps. `make test` starts one job for each core (`nproc`).
