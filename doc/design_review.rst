@@ -160,7 +160,7 @@ Findings of the review of the first cut
      - The whole sign-off took 589 CPU minutes.
      - high
      - Shared phase block, digital pins into d_cosim, faster integration in the whole-macro decks.
-     - The clean-clone `.ci/run` of commit e07ab15 took 311 CPU minutes and 49.0 minutes on 8 cores, with both configurations, against 200 CPU minutes; every function run took 20.9 to 26.0 CPU minutes against 20 (README, Simulation time). Open in signoff/pending (cpu-budget), with four rounds of attempts on the integration settings in doc/failures.md.
+     - The clean-clone `.ci/run` of commit e07ab15 took 311 CPU minutes and 49.0 minutes on 8 cores, with both configurations, against 200 CPU minutes; every function run took 20.9 to 26.0 minutes of analysis time, one core each, against 20 CPU minutes (README, Simulation time). Open in signoff/pending (cpu-budget), with four rounds of attempts on the integration settings in doc/failures.md.
    * - DR-22
      - A fresh machine lacks pytest, pip refuses the system Python, a bench names a fixed kit path, make test starts 10 jobs.
      - medium
@@ -170,7 +170,7 @@ Findings of the review of the first cut
      - The CPU table was not measured.
      - high
      - Digital pins and xtrtol=7 in the access, disturb and model decks, the trip history in its own deck.
-     - Each bench's CPU time from the clean-clone `.ci/run` of commit e07ab15 in the README, as far as the logs give it; the short benches were not summed one by one (about 21 CPU minutes together with pytest and the build). The energy deck prints no analysis time, so its time is from its own run under /usr/bin/time (README).
+     - Each bench's time from the clean-clone `.ci/run` of commit e07ab15 in the README, from ngspice's analysis time (wall time on this build, one core a run) as far as the logs give it, and the whole run's CPU time from /usr/bin/time; the short benches were not summed one by one (about 21 CPU minutes together with pytest and the build). The energy deck prints no analysis time, so its time is from its own run under /usr/bin/time (README).
    * - DR-24
      - One bias state cannot reach 4 ns at ss with the first cut's stages.
      - high

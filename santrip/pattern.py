@@ -138,9 +138,10 @@ def energy_windows(timing=None):
     rising edge after the last one.
     """
     timing = timing or Timing()
+    counted = [op for op in operations(0, "energy") if op.step == "energy"]
     windows = {}
     for read_mode in (0, 1):
-        cycles = [op.cycle for op in operations(0, "energy") if op.step == "energy" and op.mode == read_mode]
+        cycles = [op.cycle for op in counted if op.mode == read_mode]
         windows[read_mode] = (timing.rise(cycles[0]), timing.rise(cycles[-1] + 1))
     return windows
 

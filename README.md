@@ -100,7 +100,7 @@ signoff/column.toml signs the drawn column off on its own. The column bench (ben
 
 `make coupling` lists the read bitline's coupling from the extraction: 15.8 fF of wiring, 40.0% of it to vss and 9.9% to vdd, 16.4% to the amplifier's input node a (in parallel with the coupling units), and every other net under 1.6% (DR-11).
 
-The macro's benches still run on the schematic column, which no longer carries the 8 fF wire-load estimates of rbl, wbl and wblb that the drawing replaced; the extraction gives 15.8 fF on rbl. With the drawn column extracted in its place, the macro does not work. The schematic figures are from `signoff run` (clean-clone run of commit bcf4819); the extracted ones are from `signoff sim` of each bench on a copy of signoff/santrip.toml with the column's layout added (`[[cell]]` with name "santrip_column" and layout "build/layout/santrip_column.gds"), on the layout that main holds, which has not changed since commit bcf4819: the trips and the disturb bench on 2026-12-22, the others on 2026-12-23.
+The macro's benches still run on the schematic column, which no longer carries the 8 fF wire-load estimates of rbl, wbl and wblb that the drawing replaced; the extraction gives 15.8 fF on rbl. With the drawn column extracted in its place, the macro does not work. The schematic figures are from `signoff run` (clean-clone run of commit bcf4819); the extracted ones are from `signoff sim` of each bench on a copy of signoff/santrip.toml with the column's layout added (`[[cell]]` with name "santrip_column" and layout "build/layout/santrip_column.gds"; the copy lay in build/ and was not kept), on the layout that main holds, which has not changed since commit bcf4819: the trips and the disturb bench on 2026-12-22, the others on 2026-12-23.
 
 | Figure | Schematic | Extracted |
 |---|---|---|
@@ -112,7 +112,7 @@ The macro's benches still run on the schematic column, which no longer carries t
 | disturb_robust | 0 flips under 160 to 184 mV steps | 3 flips at ff under 96 mV steps |
 | function_fast, tt | 0 errors | fails: a read of 1 after a read of 0 returns 0. After the first read no DOUT bit rises again: DOUT holds that word, 0xAAAA, for five reads and then reads 0x0000 (264 of 544 bits wrong, 248 of the 512 of the checkerboard and inverse reads) |
 | function_robust, tt | 0 errors | fails the same way: DOUT holds 0xAAAA for 22 reads and then reads 0x0000 (272 of 544 bits wrong, 256 of 512 in the checkerboard and inverse reads) |
-| Read energy, tt, fast / robust | 4.72 / 4.91 pJ | 8.44 / 8.39 pJ (sense amplifiers and phase block 7.09 / 7.03 pJ), over reads that return wrong data |
+| Read energy, tt, fast / robust | 4.72 / 4.91 pJ (`signoff sim energy --corner tt` of 2026-12-23, not `signoff run`) | 8.44 / 8.39 pJ (sense amplifiers and phase block 7.09 / 7.03 pJ), over reads that return wrong data |
 
 These misses keep the extracted column out of the macro's sign-off; the four attempts are in doc/failures.md, where the fourth, a resize of the amplifier and a redraw of the column, is recorded as an attempt that was not kept, and the item is in signoff/pending (extracted-column).
 
@@ -152,7 +152,7 @@ The main job runs the whole-macro function bench at the typical corner (sequence
 
     make function
 
-At tt it checks 34 reads of 16 bits; with the fast settings it reported `errors = 0` after 25.9 CPU minutes in the clean-clone run of commit bcf4819 (schematic, eight such runs sharing the machine).
+At tt it checks 34 reads of 16 bits; with the fast settings it reported `errors = 0` after 25.9 minutes of ngspice analysis time (wall time on this build, one core) in the clean-clone run of commit bcf4819 (schematic, eight such runs sharing the machine).
 
 The tests and the whole sign-off:
 
@@ -207,15 +207,15 @@ The read data did not change in any run that finished: every run above with 0 er
 
 ## Simulation time
 
-CPU time of each bench in the last clean-clone `.ci/run` (2026-12-24, commit e07ab15, 8 cores, empty HOME, fast settings), summed from ngspice's analysis times and the model's own timing lines; eight function runs ran at once:
+Time of each bench in the last clean-clone `.ci/run` (2026-12-24, commit e07ab15, 8 cores, empty HOME, fast settings), summed from ngspice's analysis times and the model's own timing lines. On this build ngspice's analysis time is wall time, not CPU time; each run has one thread, and eight function runs shared the eight cores, so it stands close to the run's CPU time: the two extracted function runs below gave 1589 and 1634 s of analysis time against 1598 and 1643 s of user time under /usr/bin/time. Only the energy row and the whole run's total are CPU time from /usr/bin/time.
 
-| Bench | Runs | CPU minutes in all | Slowest run |
+| Bench | Runs | Minutes in all (analysis time) | Slowest run |
 |---|---|---|---|
 | function_fast | 5 | 124.4 | 26.0 min |
 | function_robust | 5 | 120.6 | 25.7 min |
 | model | 10 | 24.4 | 2.6 min |
 | access | 10 | 10.2 | 1.2 min |
-| energy | 1 | 11.0 | 11.0 min: the deck prints no analysis time, so this is its user time under /usr/bin/time in `signoff sim energy --corner tt` of 2026-12-23 with up to five simulations on 8 cores; in the run above it took 10.4 minutes of wall time |
+| energy | 1 | 11.0 (CPU) | 11.0 min: the deck prints no analysis time, so this is its user time under /usr/bin/time in `signoff sim energy --corner tt` of 2026-12-23 with up to five simulations on 8 cores; in the run above it took 10.4 minutes of wall time |
 | every other bench of both configurations (trip with 30 samples at tt and ss and one run at each corner, trip_history, startup, stability, disturb, standby, the sequencer checks, the column's DRC, LVS, extraction and column_disturb), the planted faults, pytest and the build | | about 21, the rest of the whole run | |
 
-The whole `.ci/run` took 49.0 minutes of wall time and 311 CPU minutes (user and system time of the run), and printed the same verdicts as the run of commit bcf4819 that the Results table quotes. Its row figures agree with that table to the digits it gives, except read_energy, whose bench changed (4.91 pJ, the robust mode), and the phase margin at ff (96.2 against 96.3 deg); the column's figures agree with its table. The two clean-clone runs before it took 309 CPU minutes (commit 6babdac, 48.0 minutes) and 343 (commit 0c9d7a2, 53.1 minutes on a busier machine). The sign-off must fit 200 CPU minutes with no run over 20, and it does not: every function run took 20.9 to 26.0 CPU minutes in this run, and on a 2-core machine the run would take about two and a half hours. The budget stays open in signoff/pending (cpu-budget), with the attempts on the integration settings in doc/failures.md. On the extracted column of the landed layout a function run took 26.6 (fast) and 27.4 (robust) CPU minutes at tt (`signoff sim` on 2026-12-23 under /usr/bin/time, up to seven simulations on 8 cores). The model bench halved (40.8 to 21.7 CPU minutes) when its trip and ramp decks got a step limit of 0.1 ns and 50 ps. `make test` starts one job for each core (`nproc`).
+The whole `.ci/run` took 49.0 minutes of wall time and 311 CPU minutes (user and system time of the run), and printed the same verdicts as the run of commit bcf4819 that the Results table quotes. Its row figures agree with that table to the digits it gives, except read_energy, whose bench changed (4.91 pJ, the robust mode), and the phase margin at ff (96.2 against 96.3 deg); the column's figures agree with its table. The two clean-clone runs before it took 309 CPU minutes (commit 6babdac, 48.0 minutes) and 343 (commit 0c9d7a2, 53.1 minutes on a busier machine). The sign-off must fit 200 CPU minutes with no run over 20, and it does not: every function run took 20.9 to 26.0 minutes of analysis time in this run, with one core each, and on a 2-core machine the run would take about two and a half hours. The budget stays open in signoff/pending (cpu-budget), with the attempts on the integration settings in doc/failures.md. On the extracted column of the landed layout a function run took 26.6 (fast) and 27.4 (robust) CPU minutes at tt (`signoff sim` on 2026-12-23 under /usr/bin/time, up to seven simulations on 8 cores). The model bench halved (40.8 to 21.7 CPU minutes) when its trip and ramp decks got a step limit of 0.1 ns and 50 ps. `make test` starts one job for each core (`nproc`).

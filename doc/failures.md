@@ -48,6 +48,9 @@ After the precharge change of the start-up entry below (precharge from the windo
 The energy bench integrated four fast reads from the rising edge at 110 ns to the one at 190 ns. EN went low after the last read, so the sequencer saw it low at the falling edge at 180 ns and the last low phase of the window was standby: the four reads carried three auto-zero phases, and robust mode was not run. That window gave 4.35 pJ (clean-clone run of commit bcf4819), and the attempts of the entry above were all made with it.
 The pattern now reads both checkerboard words in turn, in fast and then in robust mode, with a lead-in read and one read after each mode's count, and the bench integrates two reads of each mode, each with the low phase after it, which is the auto-zero of the next read in the same mode. At tt it gives 4.72 pJ in fast mode and 4.91 pJ in robust mode, so the row stays unmet (`signoff sim energy --corner tt`, 2026-12-23, schematic, 11.0 CPU minutes). The same bench counting four reads of each mode gave 4.72 and 4.91 pJ within 0.03% in 14.5 CPU minutes (ENERGY_READS = 4 in santrip/pattern.py and windows of 130 to 210 ns and 230 to 310 ns in the deck; that version was not kept), so two reads, one period of the checkerboard, are kept.
 
+## Robust trip under its floor with a slow droop
+trip_robust_floor holds at the trip bench's 0.5 uA bitline ramp only. At ff, 1.0 V, 125 C copies of the trip deck with both high phases stretched to 80 ns (2026-12-23, schematic, not kept) gave 221.2 mV robust at 0.5 uA, 203.8 mV at 0.3 uA and 183.8 mV at 0.15 uA, under the 202 mV floor; the fast trip fell from 130.2 to 104.6 mV. The cause has not been run apart: the measured trip includes the droop during the amplifier's own delay, which shrinks with a slower ramp, and the amplifier's input may drift over a longer high phase. Nothing in the circuit is changed; the trip table and the floor now name their ramp, and the disturbance rows, whose step falls in 2 ns, are not affected.
+
 ## Energy bench lost convergence after the row-decoder update
 With the final row decoder the energy bench stopped at tt with "timestep too small" on the reset pin of the gate-level sequencer, 31 ns into the run, at reltol=1e-3.
 The energy deck now runs at reltol=1e-4, which costs about 7 CPU minutes and gives 5.60 pJ.
